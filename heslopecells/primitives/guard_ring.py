@@ -1,0 +1,43 @@
+from .. import kit
+from .common import contact_row, label, new_cell, rect, size_name, snap
+
+WIDTH = 0.78
+
+
+def draw_substrate_ring(cell, x1, y1, x2, y2, width=WIDTH, net="VSS"):
+    """Closed ptap ring whose inner edge is the box (x1, y1, x2, y2), in um; returns its outer box."""
+    if width < kit.rule("Act_a") or width < 2 * kit.rule("Cnt_c") + kit.rule("Cnt_a"):
+        raise ValueError(f"ring width {width} um holds no contact")
+    if x2 - x1 <= 0 or y2 - y1 <= 0:
+        raise ValueError("the ring's inner box is empty")
+    outer = (snap(x1 - width), snap(y1 - width), snap(x2 + width), snap(y2 + width))
+    sides = [
+        (outer[0], outer[1], outer[2], y1),
+        (outer[0], y2, outer[2], outer[3]),
+        (outer[0], y1, x1, y2),
+        (x2, y1, outer[2], y2),
+    ]
+    enclosure = kit.rule("pSD_c1")
+    for side in sides:
+        rect(cell, "Activ", *side)
+        rect(cell, "Metal1", *side)
+        rect(cell, "pSD", side[0] - enclosure, side[1] - enclosure, side[2] + enclosure, side[3] + enclosure)
+
+    # contacts clear of the corner squares on the vertical sides
+    margin = kit.rule("Cnt_c")
+    gap = kit.rule("Cnt_b")
+    for side in sides[:2]:
+        contact_row(cell, side[0] + margin, side[1] + margin, side[2] - margin, side[3] - margin)
+    for side in sides[2:]:
+        contact_row(cell, side[0] + margin, side[1] + gap, side[2] - margin, side[3] - gap)
+
+    label(cell, net, "Metal1", snap((outer[0] + outer[2]) / 2), snap((outer[1] + y1) / 2))
+    return outer
+
+
+def substrate_ring(inner_width=10.0, inner_height=10.0, width=WIDTH, layout=None):
+    name = f"substrate_ring_{size_name(inner_width)}x{size_name(inner_height)}_w{size_name(width)}"
+    cell, new = new_cell(name, layout)
+    if new:
+        draw_substrate_ring(cell, 0, 0, inner_width, inner_height, width)
+    return cell
