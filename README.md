@@ -1,0 +1,28 @@
+# heslopecells
+
+heslopecells is a Python library of IHP SG13G2 layout primitives and the blocks built from them. Every primitive is a function of its sizes that returns a klayout.db cell drawn from the kit's SG13_dev PCells and the project's own wiring, with its ports labelled on metal in the top cell, and that writes the matching SPICE schematic from the same sizes. Its first block will be an X-band (8 to 12 GHz) positive-slope gain equalizer with a calibration neighbour that sets its slope trim.
+
+## Primitives
+
+| Primitive | Module | Contents | Ports |
+|---|---|---|---|
+| substrate_ring | `heslopecells/primitives/guard_ring.py` | closed ptap ring (Activ, pSD, Cont, Metal1) around a given box | VSS |
+| rppd_array | `heslopecells/primitives/rppd_array.py` | n rppd segments in series or parallel, a dummy segment at each end tied to VSS at one head, in a substrate ring | PLUS, MINUS, VSS |
+| hbt_pair | `heslopecells/primitives/hbt_pair.py` | common-centroid npn13G2 pair (A B B A, Nx emitters each), a dummy at each end with every terminal on VSS, in a substrate ring | CA, CB, BA, BB, E, VSS |
+
+A substrate ring holds no device, so it is signed off inside the other two primitives. The sizes that are signed off are listed in `heslopecells/build.py`.
+
+## Set-up
+
+The machine must have ngspice, KLayout, Magic, Netgen, Python 3.11 and the `signoff` command on its PATH, and PDK_ROOT must name the folder that holds ihp-sg13g2. The Python packages are installed into a virtual environment by `.ci/run`, or by hand with `pip install -e ".[test]"`.
+
+| Command | What it does |
+|---|---|
+| `make` | draws every layout and writes every schematic into `build/`, runs the project's ring and dummy check, and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the unit tests, the ring and dummy check and the same sign-off, and fails when any `signoff run` ends in SIGNOFF FAIL or SIGNOFF ERROR |
+
+## Sign-off
+
+`signoff` is a tool that the project needs and does not contain. It judges the built layouts, schematics and benches against `signoff/*.toml`, and the last line of its output is the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `.ci/run` prints at the end of every run. No release is cut while that list holds a row.
+
+The specification's limits are the locked files `signoff/equalizer.limits.toml` and `signoff/calibration.limits.toml`, which the project never edits. `signoff/primitives.toml` signs off the primitives with rows of the project's own.
