@@ -1,0 +1,120 @@
+Design review
+=============
+
+This table follows each finding of the first review of the plan (Design review of the architecture) to its failing case, the fix taken into the design and the bench that will cover it. The first review was made by reading the plan (heslopecells architecture), by hand calculation and by small ngspice runs of single npn13G2 devices, as its introduction states. Findings R5 and R6 also quote a sampled study of filter (d) networks and one five-HBT transient. Only three layout primitives are built so far (the substrate guard ring, the rppd resistor array and the common-centroid npn13G2 pair with dummies), with their own sign-off. None of the tests below has been run against a built equalizer, so each row names the part that will bring its test and the pending row that holds it until then. A row named equalizer:spec:mu is the mu row of the equalizer specification, and equalizer:spec:\* stands for all of them until the benches exist.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 26 6 20 18 14
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Part and pending row
+   * - R1
+     - μ row fails at 0.1 GHz
+     - With S21 and S12 near zero, μ ≈ 1/\|S22\|. RFOUT then sees only C_M and the R_F, L_F, C_F branch. With R_F = 70 Ω and C_F = 0.4 pF, 1/\|S22\| − 1 ≈ 100 R_F (ωC_F)² = 4.4e-4, below the 1.001 row.
+     - high
+     - A shunt rppd of about 2 kΩ from RFOUT to VSS, which costs about 1 Ω of in-band output resistance.
+     - The sp bench prints μ and \|S22\| at 0.1 GHz at the res and cap bcs corners. A unit test checks μ ≤ 1/\|S22\|.
+     - Equalizer schematic and sp bench, with the shunt drawn from the rppd array. Held by review:R1 and equalizer:spec:mu until the sp bench exists.
+   * - R2
+     - Q1 bias cannot be built and depends on β
+     - An nmos mirror cannot push current into a grounded npn diode, and 1:16 onto Nx = 8 needs half an emitter. β runs from about 220 to 1900, so a 2 kΩ to 4.5 kΩ base feed moves I_C1 from 5.3 mA (wcs, 85 °C) to 8.7 mA (bcs, −40 °C), or draws 17.5 mA at the cold bcs corners if sized at tt.
+     - high
+     - An Nx = 1 reference at 1:8 with 8 · R_B in its base lead, or an active loop on the core current. The reference is pushed from VCC by a cascoded sg13_lv pmos mirror.
+     - The op bench checks I_C1 within ±10 % of its design value and the supply current at 35 corners and 40 samples. I_C1 is not a row of the specification, so review:R2 carries it.
+     - Equalizer schematic, pmos mirror and op bench. Held by review:R2, brief:cell:pmos_mirror and equalizer:spec:supply_current.
+   * - R3
+     - Cascode base voltage has no authority over the slope
+     - V_B2 from 1.95 V to 2.25 V changes the 12 to 8 GHz gain difference by 0.01 dB (0.002 dB/GHz) at −40, 27 and 85 °C, because C_JC is flat (mc = 0.12) and f_T moves by 1 %. The slope search would read the same at all 16 codes.
+     - high
+     - The trim acts through an sg13_lv pmos varactor from node X to the bypassed base of Q2, biased by V_CB2, or by steering Q2's current. A span of at least 0.3 dB/GHz that rises monotonically with the code is shown on the schematic before sizing is frozen, and span and monotonicity are margins of the sizing objective.
+     - The trim bench at codes 0 to 15 at tt and two extremes before sizing, then at 35 corners. Monotonicity has no row, so review:R3 carries it.
+     - Trim DAC, trim bench and Optuna study. Held by review:R3, brief:cell:trim_dac, brief:sizing:optuna and equalizer:spec:trim_span (a stretch row).
+   * - R4
+     - One series resonator cannot match 8 to 12 GHz
+     - Q1 (Nx = 8, 10 mA) shows 55 − j235 Ω at 8 GHz and 45 − j158 Ω at 12 GHz. L_B tuned at 12 GHz gives S11 = −2.4 dB at 8 GHz. Centred at 9.8 GHz it gives −4.9 dB and −4.7 dB at the band edges.
+     - high
+     - A double-tuned input with series L_B and a shunt L_CH that also carries the bias. The emitter count is chosen for a low input Q.
+     - The s11 row of the sp bench on the schematic at 35 corners.
+     - Inductor and its π-model, equalizer schematic and sp bench. Held by review:R4, brief:cell:inductor and equalizer:spec:s11.
+   * - R5
+     - Planted faults may not fail the rows the specification names
+     - By equation (4) of the reference paper (Active Positive Sloped Equalizer for X-Band SiGe BiCMOS Phased Array Applications), C_M/4 deepens the low-band loss and raises the slope. Over 2,739 sampled filter (d) networks it never took the slope below 0.7 dB/GHz but cut S21 at 12 GHz by a median 12.9 dB. R_F∥3R_M ≤ 75 Ω, so tripling R_M failed S22 in 39 % and the slope in 13 % of them. signoff fails a fault that is not caught, so CI could never pass.
+     - high
+     - The rows a fault fails are found on the sized netlist before its fault entry is written. A named row that does not fail is listed as a miss with its reason, and the design is never weakened to catch it.
+     - Each patch applied to the sized schematic at 35 corners, and fault entries with the rows found.
+     - Sized netlist and layout. Held by review:R5, brief:fault:r_m_tripled, brief:fault:c_m_quarter and brief:fault:bypass_open. The pending text of the first two still names slope, and their entries will take the rows found instead.
+   * - R6
+     - The detected-ratio comparison is swamped by pedestal, law and temperature
+     - With detectors on 2.5 V the emitters must rest at 0.9 V or more to keep V_CE ≤ 1.6 V, outside the input range of the 1.2 V comparator. A fixed divider needs k ≈ 0.99, so each mV of error moves the threshold by 0.08 dB/GHz. The threshold moves to 0.59 dB/GHz at −40 °C, 0.79 dB/GHz at 85 °C and 0.60 dB/GHz for a tone 1 dB high. Pedestal mismatch of about 3.7 mV (σ) is ten codes of offset trim, and a trim with shorted inputs never sees it.
+     - high
+     - Detectors on VDD12 with emitters at 0.1 V to 0.3 V. A null comparison at unity with the ratio set by the tone levels. The offset is searched with both detectors tracking one tone. A guard band above 0.7 dB/GHz and a 4-step successive approximation.
+     - The cal bench at 35 corners, at the nominal tone level and ±1 dB, and over 40 samples. The soa bench of the neighbour in track and hold.
+     - Detectors, comparator, slope search and cal bench. Held by review:R6, calibration:spec:\*, brief:cell:detector, brief:cell:comparator and brief:search:slope. Cases S3 and S4 below add to its test.
+   * - R7
+     - Detector taps are outside the equalizer's benches
+     - A tap load of 116 fF (0.2 dB of loss) reflects \|Γ\| = 0.21 at RFOUT, two thirds of the S22 row, while the taps sat in the neighbour cell.
+     - medium
+     - The taps are placed inside the equalizer cell with at most 27 fF in total (\|ΔΓ\| ≤ 0.05).
+     - The sp bench with the taps at 35 corners.
+     - Equalizer layout and sp bench. Held by review:R7, brief:cell:equalizer and equalizer:spec:s22. Case S5 below adds to its test.
+
+Second review
+-------------
+
+The five cases below come from a second review of the plan and the specification, made by reading only, with nothing simulated. Each figure was recomputed in one line, and where the result differs from the figure raised, both are given. None of the circuits involved is drawn, so every case holds for the plan as written and every one is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 16 22 6 16
+
+   * - ID
+     - Case
+     - Hand check
+     - Holds for the plan
+     - Rule in the part's description
+     - Status
+     - Pending row
+   * - S1
+     - Voltage rows and stability are checked at trim code 8 only
+     - With the emitter of the DAC cascode at about 0.6 V, its V_CE is 2.4 V − 0.6 V = 1.8 V at code 0 and 2.15 V − 0.6 V = 1.55 V at code 8, against the 1.6 V row. A linear DAC from 2.4 V to 1.9 V puts code 8 at 2.4 − 8 · 0.5/15 = 2.13 V (1.53 V), which agrees. Q2 has the same gap at the other end, at 2.5 − 1.9 + 0.95 = 1.55 V at code 15 and 27 °C (0.95 V is the V_BE implied by the planned 1.3 V at code 8). At about −2 mV/K of V_BE that reaches 1.68 V at −40 °C.
+     - Yes. The binding rows are measured at code 8 (heslopecells architecture, Slope trim), and the varactor retunes node X at every code, so mu has the same gap.
+     - The soa bench reports vce_max_v and lv_max_v, and the sp bench reports mu_min, as the worst over codes 0 to 15 at every corner. The cal bench also checks S21, S11 and S22 at the code the search chose.
+     - not built yet
+     - equalizer:spec:vce, equalizer:spec:lv_voltage and equalizer:spec:mu until the soa and sp benches exist, brief:cell:trim_dac, review:R3, and calibration:spec:\* for the cal bench.
+   * - S2
+     - The extracted netlist has no wire inductance
+     - At 0.7 nH/mm, 200 µm adds 0.14 nH to L_M = 0.5 nH, so a 10 GHz resonance moves to 10 GHz · √(0.5/0.64) = 8.8 GHz. L_E = 50 Ω/(2π · 300 GHz) = 26.5 pH, and 50 µm of ground wire adds 0.7 nH/mm · 0.05 mm = 35 pH, which puts the real part of the input near 2π · 300 GHz · 61.5 pH = 116 Ω. The straight-bar formula for a wire 10 µm wide and 2 µm thick gives 0.16 nH for 200 µm (8.7 GHz) and 27 pH for 50 µm, which is lower per length on the short wire but still as large as L_E.
+     - Yes. The project's extractor adds wire capacitance and the resistance of the RF nets only (heslopecells architecture, Extraction).
+     - The project's extractor adds series inductance from drawn length and width on the RF nets and on the emitter ground return, and one path is checked against a hand calculation.
+     - not built yet
+     - brief:extraction:own_rc, and equalizer:spec:\* because the rows run on the extracted netlist.
+   * - S3
+     - No hold time for D8 while the test source changes tone
+     - A test source can take about 1 ms to change tone, and a 1 pF hold with 10 pA of leakage droops 10 pA · 1 ms / 1 pF = 10 mV. On 100 mV of RF that is 20 log(100/90) = 0.92 dB, or 0.23 dB/GHz over 4 GHz. With the bipolar detector law (V_T ln I0(A/V_T)) 100 mV of RF gives 60 mV at the hold, and a 10 mV droop is 1.09 dB (0.27 dB/GHz), against about 0.9 dB as raised. The droop lowers V(D8), so PASS is asserted early and the search can settle up to 0.27 dB/GHz below its target.
+     - Yes. D8 holds while D12 tracks the second tone, and the plan gives no time for the change between tones (heslopecells architecture, Calibration neighbour).
+     - The port table states the longest tone-change time of the test source, the hold is sized for it, and the cal bench runs that gap with RF off at every corner.
+     - not built yet
+     - calibration:spec:\*, brief:cell:detector and review:R6.
+   * - S4
+     - The tone level does not drop out, and the binding calibration rows carry no mismatch
+     - At 200 mV peak the detector output follows the amplitude almost 1:1, so 2 mV is 20 log(1.01)/4 = 0.022 dB/GHz (0.023 with the detector law). At 30 mV the law gives 8.1 mV of output and 0.50 mV per mV of amplitude, so 2 mV of offset is 3.8 mV of amplitude, 20 log(33.8/30)/4 = 0.26 dB/GHz, against 0.27 dB/GHz as raised. calibration:spec:calibrated_slope and calibration:spec:slope_converged have no samples, and the only mismatch row, calibration:spec:offset_trimmed, is a stretch row.
+     - Yes. The ratio drops out of the detector law only with zero offset, and the plan states no tone level range (heslopecells architecture, Calibration neighbour).
+     - The port table states the RFIN tone level range. The cal bench runs at both ends of it with the trimmed residual forced in each direction, and the guard band is set from the result.
+     - not built yet
+     - calibration:spec:\*, brief:cell:comparator, brief:search:slope and review:R6.
+   * - S5
+     - Equalizer benches do not see the detector load on the taps
+     - b = 2π · 12 GHz · 27 fF · 50 Ω = 0.102 and \|ΔΓ\| = b/√(4 + b²) = 0.051. At the worst phase 0.316 + 0.051 = 0.367, which is −8.7 dB against the −10 dB row.
+     - Yes. The taps sit in the equalizer cell, but the detector transistors and their bias sit beyond TAP8 and TAP12 in the neighbour, so a bench with those ports open sees only the taps' own parasitics (heslopecells architecture, Equalizer).
+     - Every equalizer bench connects the biased detector input circuits to TAP8 and TAP12, and their capacitance is counted in the 27 fF budget.
+     - not built yet
+     - review:R7, equalizer:spec:s22 until the sp bench exists, and brief:cell:detector.
