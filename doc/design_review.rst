@@ -118,3 +118,25 @@ The five cases below come from a second review of the plan and the specification
      - Every equalizer bench connects the biased detector input circuits to TAP8 and TAP12, and their capacitance is counted in the 27 fF budget.
      - not built yet
      - review:R7, equalizer:spec:s22 until the sp bench exists, and brief:cell:detector.
+
+Found while writing this table
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 16 22 6 16
+
+   * - ID
+     - Case
+     - Hand check
+     - Holds for the plan
+     - Rule in the part's description
+     - Status
+     - Pending row
+   * - S6
+     - The 4-bit offset trim cannot cover the detector pedestal mismatch
+     - R6 gives a pedestal mismatch of about 3.7 mV (σ) as ten codes of offset trim, so a code is about 0.37 mV. Three sigma is about 11 mV, or 30 codes, while 16 codes reach about ±3 mV about the middle code.
+     - Yes. The comparator trim has four bits (heslopecells architecture, Calibration neighbour), and the only row over mismatch samples, calibration:spec:offset_trimmed, is a stretch row.
+     - The comparator's trim range and step are sized against the 3σ pedestal and comparator offset over 40 samples, and offset.converged is run over the same samples.
+     - still open
+     - brief:cell:comparator and calibration:spec:\*.
