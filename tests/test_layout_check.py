@@ -127,6 +127,7 @@ def test_dummy_faults(tmp_path, case, phrase):
 @pytest.mark.parametrize("patch, phrase, failing", [
     ("guard_ring_deleted", NO_RING, 4),
     ("dummy_deleted", "no dummy at the right end of the rppd row", 2),
+    ("hbt_dummy_deleted", "no dummy at the right end of the npn13G2 row", 2),
 ])
 def test_fault_patch_is_caught(tmp_path, patch, phrase, failing):
     copy = tmp_path / "repo"
