@@ -1,0 +1,1 @@
+"""Measurements read from the benches' simulations."""

@@ -1,0 +1,31 @@
+from pathlib import Path
+
+import pytest
+
+from heslopecells.build import PRIMITIVES
+from heslopecells.sim import ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def cells_text():
+    parts = []
+    for module, sizes in PRIMITIVES:
+        draw = module.__name__.rsplit(".", 1)[1]
+        parts.append(getattr(module, draw + "_schematic")(**sizes))
+    return "\n".join(parts)
+
+
+@pytest.fixture
+def simulate(tmp_path):
+    """Runs a bench deck on the schematics, under a header like the one signoff writes."""
+
+    def run(deck, parts, temp=27, seed=1, mismatch=False, extra=(), name="run", **corner):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / "cells.spice").write_text(cells_text())
+        lines = [f"* {name}", *ngspice.models(parts, mismatch=mismatch, **corner), f".temp {temp}", f".option seed={seed}",
+                 ".param vdd=2.5", ".include cells.spice", ngspice.body(ROOT / deck), *extra]
+        return ngspice.run("\n".join(lines), folder, name)
+
+    return run

@@ -1,0 +1,72 @@
+import math
+import re
+
+import pytest
+
+from heslopecells import kit
+from heslopecells.primitives import rppd_array
+from heslopecells.sim import resistance
+from heslopecells.sim.figures import figure
+
+THERMAL_VOLTAGE = 8.617333e-5 * (27 + 273.15)
+RPPD = {"tt": (260, 27), "ss_www_m40": (286, -40), "ss_www_85": (286, 85), "ff_bbb_m40": (234, -40), "ff_bbb_85": (234, 85)}
+CELLS = ["rppd_array_s4_w1_l4", "rppd_array_p4_w1_l2"]
+AREA = re.compile(r"(?m)^@q\.xnx(\d)\.xq(\d)\.qnpn13g2\[area\] = (\S+)$")
+
+
+def by_hand(cell, sheet, temp):
+    """The kit's rppd model: body at w + 0.012 um (0.006 in the instance and again as xw), heads at their own tc."""
+    sizes = resistance.sizes(cell)
+    n, w, l = sizes["n"], sizes["w"], sizes["l"]
+    change = temp - 27
+    segment = sheet * (1 + 170e-6 * change + 0.4e-6 * change**2) * l / (w + 0.012) + 2 * 35 / w * (1 - 950e-6 * change)
+    return segment * n if sizes["connection"] == "series" else segment / n
+
+
+def pcell_label(cell):
+    """The resistance that the kit's PCell writes on a segment (TEXT 'rppd r=...'), combined as the array is."""
+    sizes = resistance.sizes(cell)
+    layout = kit.new_layout()
+    segment = kit.pcell(layout, "rppd", w=f"{sizes['w']}u", l=f"{sizes['l']}u")
+    texts = [shape.text_string for shape in segment.each_shape(layout.layer(*kit.layer("TEXT"))) if shape.is_text()]
+    ohm = float(next(text for text in texts if text.startswith("rppd r=")).split("=")[1])
+    return ohm * sizes["n"] if sizes["connection"] == "series" else ohm / sizes["n"]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_rppd_typical_against_design_and_pcell(simulate, cell):
+    log = simulate("benches/rppd.sp", ["RES"])
+    ohm = figure(log, f"{cell}_ohm")
+    assert ohm == pytest.approx(rppd_array.design_ohm(**resistance.sizes(cell)), rel=0.01)
+    assert ohm == pytest.approx(pcell_label(cell), rel=0.01)
+    assert ohm == pytest.approx(by_hand(cell, 260, 27), rel=1e-4)
+
+
+@pytest.mark.parametrize("corner", RPPD)
+def test_rppd_error_by_hand_at_each_corner(simulate, corner):
+    sheet, temp = RPPD[corner]
+    level = {260: "typ", 286: "wcs", 234: "bcs"}[sheet]
+    log = simulate("benches/rppd.sp", ["RES"], temp=temp, res=level)
+    for cell, error in resistance.errors(log, CELLS).items():
+        expected = 100 * (by_hand(cell, sheet, temp) / rppd_array.design_ohm(**resistance.sizes(cell)) - 1)
+        assert error == pytest.approx(expected, abs=0.02), cell
+
+
+@pytest.mark.parametrize("skew", [2.0, 0.5])
+def test_hbt_sign_and_size_from_current_ratio(simulate, skew):
+    log = simulate("benches/hbt.sp", ["HBT"], extra=[f".param skew={skew}"])
+    expected = 1000 * THERMAL_VOLTAGE * math.log(skew)
+    for nx in (1, 4):
+        assert figure(log, f"dvbe_nx{nx}_mv") == pytest.approx(expected, rel=0.05)
+
+
+def test_hbt_sample_against_drawn_areas(simulate):
+    probes = " ".join(f"@q.xnx{nx}.xq{index}.qnpn13g2[area]" for nx in (1, 4) for index in (2, 3, 4, 5))
+    log = simulate("benches/hbt.sp", ["HBT"], seed=11, mismatch=True, extra=[".control", "op", f"print {probes}", ".endc"])
+    areas = {(int(nx), int(index)): float(value) for nx, index, value in AREA.findall(log)}
+    assert len(areas) == 8 and len(set(areas.values())) == 8
+    for nx in (1, 4):
+        half_a, half_b = areas[nx, 2] + areas[nx, 5], areas[nx, 3] + areas[nx, 4]
+        expected = 1000 * 1.018 * THERMAL_VOLTAGE * math.log(half_b / half_a)
+        assert abs(expected) > 0.5
+        assert figure(log, f"dvbe_nx{nx}_mv") == pytest.approx(expected, rel=0.03)
