@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the first review of the plan (Design review of the architecture) to its failing case, the fix taken into the design and the bench that will cover it. The first review was made by reading the plan (heslopecells architecture), by hand calculation and by small ngspice runs of single npn13G2 devices, as its introduction states. Findings R5 and R6 also quote a sampled study of filter (d) networks and one five-HBT transient. Only three layout primitives are built so far (the substrate guard ring, the rppd resistor array and the common-centroid npn13G2 pair with dummies), with their own sign-off. None of the tests below has been run against a built equalizer, so each row names the part that will bring its test and the pending row that holds it until then. A row named equalizer:spec:mu is the mu row of the equalizer specification, and equalizer:spec:\* stands for all of them until the benches exist.
+This table follows each finding of the first review of the architecture (Design review of the architecture) to its failing case, the fix taken into the design and the bench that will cover it. The first review was made by reading the architecture (heslopecells architecture), by hand calculation and by small ngspice runs of single npn13G2 devices, as its introduction states. Findings R5 and R6 also quote a sampled study of filter (d) networks and one five-HBT transient. Only three layout primitives are built so far (the substrate guard ring, the rppd resistor array and the common-centroid npn13G2 pair with dummies), with their own sign-off. None of the tests below has been run against a built equalizer, so each row names the part that will bring its test and the pending row that holds it until then. A row named equalizer:spec:mu is the mu row of the equalizer specification, and equalizer:spec:\* stands for all of them until the benches exist.
 
 First review
 ------------
@@ -70,7 +70,7 @@ First review
 Second review
 -------------
 
-The five cases below come from a second review of the plan and the specification, made by reading only, with nothing simulated. Each figure was recomputed in one line, and where the result differs from the figure raised, both are given. None of the circuits involved is drawn, so every case holds for the plan as written and every one is not built yet.
+The five cases below come from a second review of the architecture and the specification, made by reading only, with nothing simulated. Each figure was recomputed in one line, and where the result differs from the figure raised, both are given. None of the circuits involved is drawn, so every case holds for the architecture as written and every one is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,7 @@ The five cases below come from a second review of the plan and the specification
    * - ID
      - Case
      - Hand check
-     - Holds for the plan
+     - Holds for the architecture
      - Rule in the part's description
      - Status
      - Pending row
@@ -100,14 +100,14 @@ The five cases below come from a second review of the plan and the specification
    * - S3
      - No hold time for D8 while the test source changes tone
      - A test source can take about 1 ms to change tone, and a 1 pF hold with 10 pA of leakage droops 10 pA · 1 ms / 1 pF = 10 mV. On 100 mV of RF that is 20 log(100/90) = 0.92 dB, or 0.23 dB/GHz over 4 GHz. With the bipolar detector law (V_T ln I0(A/V_T)) 100 mV of RF gives 60 mV at the hold, and a 10 mV droop is 1.09 dB (0.27 dB/GHz), against about 0.9 dB as raised. The droop lowers V(D8), so PASS is asserted early and the search can settle up to 0.27 dB/GHz below its target.
-     - Yes. D8 holds while D12 tracks the second tone, and the plan gives no time for the change between tones (heslopecells architecture, Calibration neighbour).
+     - Yes. D8 holds while D12 tracks the second tone, and the architecture gives no time for the change between tones (heslopecells architecture, Calibration neighbour).
      - The port table states the longest tone-change time of the test source, the hold is sized for it, and the cal bench runs that gap with RF off at every corner.
      - not built yet
      - calibration:spec:\*, brief:cell:detector and review:R6.
    * - S4
      - The tone level does not drop out, and the binding calibration rows carry no mismatch
      - At 200 mV peak the detector output follows the amplitude almost 1:1, so 2 mV is 20 log(1.01)/4 = 0.022 dB/GHz (0.023 with the detector law). At 30 mV the law gives 8.1 mV of output and 0.50 mV per mV of amplitude, so 2 mV of offset is 3.8 mV of amplitude, 20 log(33.8/30)/4 = 0.26 dB/GHz, against 0.27 dB/GHz as raised. calibration:spec:calibrated_slope and calibration:spec:slope_converged have no samples, and the only mismatch row, calibration:spec:offset_trimmed, is a stretch row.
-     - Yes. The ratio drops out of the detector law only with zero offset, and the plan states no tone level range (heslopecells architecture, Calibration neighbour).
+     - Yes. The ratio drops out of the detector law only with zero offset, and the architecture states no tone level range (heslopecells architecture, Calibration neighbour).
      - The port table states the RFIN tone level range. The cal bench runs at both ends of it with the trimmed residual forced in each direction, and the guard band is set from the result.
      - not built yet
      - calibration:spec:\*, brief:cell:comparator, brief:search:slope and review:R6.
@@ -129,7 +129,7 @@ Found while writing this table
    * - ID
      - Case
      - Hand check
-     - Holds for the plan
+     - Holds for the architecture
      - Rule in the part's description
      - Status
      - Pending row

@@ -14,14 +14,21 @@ PRIMITIVES = [
 ]
 
 
+def drawing(module):
+    return getattr(module, module.__name__.rsplit(".", 1)[1])
+
+
+def schematic(module, sizes):
+    return getattr(module, drawing(module).__name__ + "_schematic")(**sizes)
+
+
 def build(out):
     out = Path(out)
     written = []
     for module, sizes in PRIMITIVES:
-        draw = getattr(module, module.__name__.rsplit(".", 1)[1])
-        cell = draw(**sizes)
+        cell = drawing(module)(**sizes)
         kit.write_gds(cell, out / "gds" / f"{cell.name}.gds")
-        text = getattr(module, draw.__name__ + "_schematic")(**sizes)
+        text = schematic(module, sizes)
         spice = out / "spice" / f"{cell.name}.spice"
         spice.parent.mkdir(parents=True, exist_ok=True)
         spice.write_text(f"* {cell.name}, written by heslopecells.build from the same sizes as its layout\n{text}")

@@ -2,18 +2,14 @@ from pathlib import Path
 
 import pytest
 
-from heslopecells.build import PRIMITIVES
+from heslopecells.build import PRIMITIVES, schematic
 from heslopecells.sim import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def cells_text():
-    parts = []
-    for module, sizes in PRIMITIVES:
-        draw = module.__name__.rsplit(".", 1)[1]
-        parts.append(getattr(module, draw + "_schematic")(**sizes))
-    return "\n".join(parts)
+    return "\n".join(schematic(module, sizes) for module, sizes in PRIMITIVES)
 
 
 @pytest.fixture

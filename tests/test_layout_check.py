@@ -91,12 +91,13 @@ def test_unreadable_inputs(tmp_path):
     (tmp_path / "empty.gds").write_bytes(b"")
     for path, reason in (
         (tmp_path / "missing.gds", "no such file"),
-        (CASES / "garbled.gds", "cannot read it as GDS"),
+        (CASES / "garbled_text.bin", "cannot read it as GDS"),
+        (CASES / "truncated_stream.bin", "cannot read it as GDS"),
         (tmp_path / "empty.gds", "the file is empty"),
     ):
         passed, line = layout_check.check_file(path)
         assert not passed and reason in line
-    assert layout_check.main([str(CASES / "garbled.gds")]) == 1
+    assert layout_check.main([str(CASES / "garbled_text.bin")]) == 1
 
 
 def test_top_cell_and_devices_required(tmp_path):
