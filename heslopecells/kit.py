@@ -101,7 +101,7 @@ def new_layout():
 def pcell(layout, name, **params):
     """A kit device; sizes are given as the kit's strings ('2u') or numbers."""
     library()
-    cell = layout.create_cell(name, LIBRARY, {key: value for key, value in params.items()})
+    cell = layout.create_cell(name, LIBRARY, params)
     if cell is None:
         raise KitError(f"{LIBRARY} has no PCell {name}")
     return cell

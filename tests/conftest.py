@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from heslopecells import kit
 from heslopecells.build import PRIMITIVES, schematic
 from heslopecells.sim import ngspice
 
@@ -25,3 +26,13 @@ def simulate(tmp_path):
         return ngspice.run("\n".join(lines), folder, name)
 
     return run
+
+
+def pcell_label_ohm(w, l):
+    """The resistance that the kit's rppd PCell writes on one segment (TEXT 'rppd r=...')."""
+    layout = kit.new_layout()
+    segment = kit.pcell(layout, "rppd", w=f"{w}u", l=f"{l}u")
+    texts = [shape.text_string for shape in segment.each_shape(layout.layer(*kit.layer("TEXT"))) if shape.is_text()]
+    printed = [text for text in texts if text.startswith("rppd r=")]
+    assert printed, "the rppd PCell printed no resistance"
+    return float(printed[0].split("=")[1])

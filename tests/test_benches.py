@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from heslopecells import kit
+from conftest import pcell_label_ohm
 from heslopecells.primitives import rppd_array
 from heslopecells.sim import resistance
 from heslopecells.sim.figures import figure
@@ -24,12 +24,9 @@ def by_hand(cell, sheet, temp):
 
 
 def pcell_label(cell):
-    """The resistance that the kit's PCell writes on a segment (TEXT 'rppd r=...'), combined as the array is."""
+    """The PCell's printed segment resistance, combined as the array is."""
     sizes = resistance.sizes(cell)
-    layout = kit.new_layout()
-    segment = kit.pcell(layout, "rppd", w=f"{sizes['w']}u", l=f"{sizes['l']}u")
-    texts = [shape.text_string for shape in segment.each_shape(layout.layer(*kit.layer("TEXT"))) if shape.is_text()]
-    ohm = float(next(text for text in texts if text.startswith("rppd r=")).split("=")[1])
+    ohm = pcell_label_ohm(sizes["w"], sizes["l"])
     return ohm * sizes["n"] if sizes["connection"] == "series" else ohm / sizes["n"]
 
 

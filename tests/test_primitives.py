@@ -1,7 +1,6 @@
-import re
-
 import klayout.db as db
 import pytest
+from conftest import pcell_label_ohm
 
 from heslopecells import kit
 from heslopecells.primitives import guard_ring, hbt_pair, rppd_array
@@ -12,12 +11,7 @@ def device_lines(text):
 
 
 def test_rppd_design_value_matches_the_pcell_estimate():
-    layout = kit.new_layout()
-    segment = kit.pcell(layout, "rppd", w="1u", l="4u")
-    texts = db.Texts(segment.begin_shapes_rec(layout.layer(*kit.layer("TEXT"))))
-    printed = [float(m.group(1)) for t in texts.each() if (m := re.match(r"rppd r=([\d.]+)", t.string))]
-    assert printed, "the rppd PCell printed no resistance"
-    assert rppd_array.segment_ohm(1.0, 4.0) == pytest.approx(printed[0], rel=1e-3)
+    assert rppd_array.segment_ohm(1.0, 4.0) == pytest.approx(pcell_label_ohm(1.0, 4.0), rel=1e-3)
 
 
 def test_rppd_design_value_by_connection():
