@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layouts check-layout signoff test unit clean
+.PHONY: all layouts check-layout signoff test unit clean study filter-plots starting-point
 
 all: layouts check-layout signoff
 
@@ -16,6 +16,15 @@ signoff: layouts
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# output network study: rewrites doc/*.png and cells/equalizer_start*.param
+study: filter-plots starting-point
+
+filter-plots:
+	$(PYTHON) -m heslopecells.analysis.filters --plot doc/filters.png
+
+starting-point:
+	$(PYTHON) -m heslopecells.analysis.starting_point --run build/study/port --write --plot doc/starting_point.png
 
 unit:
 	$(PYTHON) -m pytest -q tests
