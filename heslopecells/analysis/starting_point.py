@@ -108,7 +108,9 @@ def network(values, port, shunt=R_SHUNT, taps=C_TAPS, q=Q_INDUCTOR):
 
 
 def figures(two_port):
-    return {"s21_12g_db": twoport.db_at(two_port, 1, 0, 12e9), "slope_db_per_ghz": twoport.slope_db_per_ghz(two_port),
+    peak = int(np.argmax(twoport.db(two_port, 1, 0)))
+    return {"s21_12g_db": twoport.db_at(two_port, 1, 0, 12e9), "s21_peak_ghz": two_port.f[peak] / 1e9,
+            "s21_peak_db": float(twoport.db(two_port, 1, 0)[peak]), "slope_db_per_ghz": twoport.slope_db_per_ghz(two_port),
             "s22_max_db": twoport.worst_db(two_port, 1, 1), "bow_db": twoport.bow_db(two_port)}
 
 
@@ -139,18 +141,21 @@ def objective(found, bounds):
 
 
 def size(port, form="paper", bounds=None, grid=None):
-    """The grid point of a form with the best objective, with its rounded values and figures."""
+    """The grid point of a form with the best objective, its values and figures, and the least bow with margin."""
     bounds = bounds or limits()
     grid = grid or FORMS[form]
     best = None
+    least_bow = math.inf
     for point in itertools.product(*grid.values()):
         choice = dict(zip(grid, point))
         values = rounded(elements(port, form, choice))
         found = figures(network(values, port))
         score = objective(found, bounds)
+        if score[0] >= 0:
+            least_bow = min(least_bow, found["bow_db"])
         if best is None or score > best["score"]:
             best = {"form": form, "choice": choice, "values": values, "figures": found, "score": score}
-    return best
+    return best | {"least_bow_db": least_bow}
 
 
 def variants(values):
@@ -239,7 +244,8 @@ def main(argv=None):
               f"{amplifier.summary(port)['gm_slope_db_per_ghz']:.3f} dB/GHz")
         results = {form: size(port, form, bounds) for form in FORMS}
         for form, result in results.items():
-            print(f"\n{form}: choice {result['choice']}")
+            print(f"\n{form}: choice {result['choice']}; least bow with no margin negative "
+                  f"{result['least_bow_db']:.2f} dB")
             for name, value in result["values"].items():
                 print(f"  {name} = {value:.4g}")
             for name, values in variants(result["values"]).items():
