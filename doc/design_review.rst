@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the first review of the architecture (Design review of the architecture) to its failing case, the fix taken into the design and the bench that will cover it. The first review was made by reading the architecture (heslopecells architecture), by hand calculation and by small ngspice runs of single npn13G2 devices, as its introduction states. Findings R5 and R6 also quote a sampled study of filter (d) networks and one five-HBT transient. Only three layout primitives are built so far (the substrate guard ring, the rppd resistor array and the common-centroid npn13G2 pair with dummies), with their own sign-off. None of the tests below has been run against a built equalizer, so each row names the part that will bring its test and the pending row that holds it until then. A row named equalizer:spec:mu is the mu row of the equalizer specification, and equalizer:spec:\* stands for all of them until the benches exist.
+This table follows each finding of the first review of the architecture (Design review of the architecture) to its failing case, the fix taken into the design and the bench that will cover it. The first review was made by reading the architecture (heslopecells architecture), by hand calculation and by small ngspice runs of single npn13G2 devices, as its introduction states. Findings R5 and R6 also quote a sampled study of filter (d) networks and one five-HBT transient. Only three layout primitives are built so far (the substrate guard ring, the rppd resistor array and the common-centroid npn13G2 pair with dummies), with their own sign-off, and the output network study (Output network study) has run R1 and R5 on a hand model of the equalizer. None of the tests below has been run against a built equalizer, so each row names the part that will bring its test and the pending row that holds it until then. A row named equalizer:spec:mu is the mu row of the equalizer specification, and equalizer:spec:\* stands for all of them until the benches exist.
 
 First review
 ------------
@@ -22,8 +22,8 @@ First review
      - With S21 and S12 near zero, μ ≈ 1/\|S22\|. RFOUT then sees only C_M and the R_F, L_F, C_F branch. With R_F = 70 Ω and C_F = 0.4 pF, 1/\|S22\| − 1 ≈ 100 R_F (ωC_F)² = 4.4e-4, below the 1.001 row.
      - high
      - A shunt rppd of about 2 kΩ from RFOUT to VSS, which costs about 1 Ω of in-band output resistance.
-     - The sp bench prints μ and \|S22\| at 0.1 GHz at the res and cap bcs corners. A unit test checks μ ≤ 1/\|S22\|.
-     - Equalizer schematic and sp bench, with the shunt drawn from the rppd array. Held by review:R1 and equalizer:spec:mu until the sp bench exists.
+     - The sp bench prints μ and \|S22\| at 0.1 GHz at the res and cap bcs corners. The unit test test_mu_at_100_mhz_with_and_without_the_shunt checks, on the hand equalizer of the output network study, that μ is 1/\|S22\| at 0.1 GHz and that μ − 1 follows 100 (R_F (ωC_F)² + 1/R_shunt) within 10 %. The review's case gives 1.00044 without the shunt and 1.0517 with it (Output network study, Review findings).
+     - Equalizer schematic and sp bench, with the shunt drawn from the rppd array. The hand bound is built. Held by review:R1 and equalizer:spec:mu until the sp bench exists.
    * - R2
      - Q1 bias cannot be built and depends on β
      - An nmos mirror cannot push current into a grounded npn diode, and 1:16 onto Nx = 8 needs half an emitter. β runs from about 220 to 1900, so a 2 kΩ to 4.5 kΩ base feed moves I_C1 from 5.3 mA (wcs, 85 °C) to 8.7 mA (bcs, −40 °C), or draws 17.5 mA at the cold bcs corners if sized at tt.
@@ -50,8 +50,8 @@ First review
      - By equation (4) of the reference paper (Active Positive Sloped Equalizer for X-Band SiGe BiCMOS Phased Array Applications), C_M/4 deepens the low-band loss and raises the slope. Over 2,739 sampled filter (d) networks it never took the slope below 0.7 dB/GHz but cut S21 at 12 GHz by a median 12.9 dB. R_F∥3R_M ≤ 75 Ω, so tripling R_M failed S22 in 39 % and the slope in 13 % of them. signoff fails a fault that is not caught, so CI could never pass.
      - high
      - The rows a fault fails are found on the sized netlist before its fault entry is written. A named row that does not fail is listed as a miss with its reason, and the design is never weakened to catch it.
-     - Each patch applied to the sized schematic at 35 corners, and fault entries with the rows found.
-     - Sized netlist and layout. Held by review:R5, brief:fault:r_m_tripled, brief:fault:c_m_quarter and brief:fault:bypass_open. The pending text of the first two still names slope, and their entries will take the rows found instead.
+     - Each patch applied to the sized schematic at 35 corners, and fault entries with the rows found. The output network study predicts, on the hand equalizer at tt, that C_M at a quarter fails s21_12g (paper form) or s22 (notch form) and never the slope, and that tripling R_M fails no row (Output network study, Review findings).
+     - Sized netlist and layout. The predictions on the hand equalizer are made. Held by review:R5, brief:fault:r_m_tripled, brief:fault:c_m_quarter and brief:fault:bypass_open. The pending text of the first two still names slope, and their entries will take the rows found instead.
    * - R6
      - The detected-ratio comparison is swamped by pedestal, law and temperature
      - With detectors on 2.5 V the emitters must rest at 0.9 V or more to keep V_CE ≤ 1.6 V, outside the input range of the 1.2 V comparator. A fixed divider needs k ≈ 0.99, so each mV of error moves the threshold by 0.08 dB/GHz. The threshold moves to 0.59 dB/GHz at −40 °C, 0.79 dB/GHz at 85 °C and 0.60 dB/GHz for a tone 1 dB high. Pedestal mismatch of about 3.7 mV (σ) is ten codes of offset trim, and a trim with shorted inputs never sees it.

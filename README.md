@@ -12,6 +12,20 @@ heslopecells is a Python library of IHP SG13G2 layout primitives and the blocks 
 
 A substrate ring holds no device, so it is signed off inside the other two primitives. The sizes that are signed off are listed in `heslopecells/build.py`.
 
+## Studies
+
+The output network study derives the equations of filter (d), compares the four passive equalizer topologies and gives the sizing its starting point. Its figures and reasoning are in the Output network study.
+
+| Module | Contents |
+|---|---|
+| `heslopecells/analysis/output_network.py` | the output network derived in sympy, equations (1) to (4) as numbers |
+| `heslopecells/analysis/filters.py` | the four topologies in scikit-rf, their design at one resonance and the choice among them |
+| `heslopecells/analysis/amplifier.py` | the cascode port bench `benches/cascode_port.sp` and its Norton figures at node X |
+| `heslopecells/analysis/starting_point.py` | the hand equalizer, its sizing in two forms and the review's fault predictions |
+| `heslopecells/sim/twoport.py` | slope, worst match, bow and mu of a scikit-rf two-port |
+
+`make study` reruns the study. It rewrites `doc/filters.png`, `doc/starting_point.png` and the two starting points in `cells/` (`equalizer_start.param` in the paper form, `equalizer_start_notch.param` in the notch form), which are committed with their generator.
+
 ## Set-up
 
 The machine must have ngspice, KLayout, Magic, Netgen, Python 3.11 and the `signoff` command on its PATH, and PDK_ROOT must name the folder that holds ihp-sg13g2. The Python packages are installed into a virtual environment by `.ci/run`, or by hand with `pip install -e ".[test]"`.
@@ -20,6 +34,7 @@ The machine must have ngspice, KLayout, Magic, Netgen, Python 3.11 and the `sign
 |---|---|
 | `make` | draws every layout and writes every schematic into `build/`, runs the project's ring and dummy check, and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | runs the unit tests, the ring and dummy check and the same sign-off, and fails when any `signoff run` ends in SIGNOFF FAIL or SIGNOFF ERROR |
+| `make study` | reruns the output network study and rewrites its plots and starting points |
 
 ## Sign-off
 
