@@ -36,3 +36,8 @@ def pcell_label_ohm(w, l):
     printed = [text for text in texts if text.startswith("rppd r=")]
     assert printed, "the rppd PCell printed no resistance"
     return float(printed[0].split("=")[1])
+
+
+def swap(text, old, new):
+    assert text.count(old) == 1, f"'{old}' is not in the deck exactly once"
+    return text.replace(old, new)

@@ -3,6 +3,7 @@ import re
 
 import pytest
 
+from conftest import swap
 from heslopecells import kit
 from heslopecells.analysis import amplifier
 from heslopecells.sim import ngspice
@@ -11,11 +12,6 @@ from heslopecells.sim.figures import FigureError, figure
 UNIT_FF = 27.8
 PROBE = [".control", "op", "let q2_vbc_v = v(b2) - v(x)", "let q2_vcs_v = v(x)", "print q2_vbc_v q2_vcs_v", ".endc"]
 LOG = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nic1_ma = 12.0\nvce1_v = 1.12\nvce2_v = 1.38\n"
-
-
-def swap(text, old, new):
-    assert text.count(old) == 1, f"'{old}' is not in the deck exactly once"
-    return text.replace(old, new)
 
 
 def npn13g2(nx):

@@ -1,8 +1,8 @@
 import math
 
-import numpy as np
 import pytest
 
+from conftest import swap
 from heslopecells.analysis import amplifier, filters
 from heslopecells.analysis import starting_point as start
 from heslopecells.sim import ngspice, twoport
@@ -20,11 +20,6 @@ def port(tmp_path_factory):
 @pytest.fixture(scope="module")
 def values():
     return start.read_params()
-
-
-def swap(text, old, new):
-    assert text.count(old) == 1, f"'{old}' is not in the deck exactly once"
-    return text.replace(old, new)
 
 
 def equalizer_deck(values, frequency):

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit
-from ..sim import ngspice
+from ..sim import ngspice, twoport
 from ..sim.figures import NUMBER, FigureError, figure
 
 BENCH = Path(__file__).resolve().parents[2] / "benches" / "cascode_port.sp"
@@ -32,11 +32,7 @@ class Port:
     temp: float
 
     def at(self, frequency):
-        """Index of a grid frequency, which must lie within 1 Hz of a point."""
-        index = int(np.argmin(np.abs(self.frequency - frequency)))
-        if not abs(self.frequency[index] - frequency) <= 1:
-            raise FigureError(f"{frequency / 1e9:g} GHz is not on the port's frequency grid")
-        return index
+        return twoport.grid_index(self.frequency, frequency, "the port")
 
 
 def capacitance(y, frequency):

@@ -15,13 +15,16 @@ def _checked(network):
     return network
 
 
-def index(network, frequency):
+def grid_index(grid, frequency, owner="the network"):
     """Index of a grid frequency, which must lie within 1 Hz of a point."""
-    grid = _checked(network).f
     at = int(np.argmin(np.abs(grid - frequency)))
-    if abs(grid[at] - frequency) > 1:
-        raise FigureError(f"{frequency / 1e9:g} GHz is not on the network's frequency grid")
+    if not abs(grid[at] - frequency) <= 1:
+        raise FigureError(f"{frequency / 1e9:g} GHz is not on {owner}'s frequency grid")
     return at
+
+
+def index(network, frequency):
+    return grid_index(_checked(network).f, frequency)
 
 
 def band(network, low=BAND[0], high=BAND[1]):
