@@ -1,11 +1,24 @@
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layouts check-layout signoff test unit clean study filter-plots starting-point
+# signoff's post steps call python3, which must be the environment's
+SYSTEM_PATH := $(PATH)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all setup layouts check-layout signoff test unit clean study filter-plots starting-point
 
 all: layouts check-layout signoff
 
-layouts:
+setup: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	PATH='$(SYSTEM_PATH)' python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+layouts: $(INSTALLED)
 	$(PYTHON) -m heslopecells.build --out build
 
 check-layout: layouts
@@ -20,13 +33,13 @@ signoff: layouts
 # output network study: rewrites doc/*.png and cells/equalizer_start*.param
 study: filter-plots starting-point
 
-filter-plots:
+filter-plots: $(INSTALLED)
 	$(PYTHON) -m heslopecells.analysis.filters --plot doc/filters.png
 
-starting-point:
+starting-point: $(INSTALLED)
 	$(PYTHON) -m heslopecells.analysis.starting_point --run build/study/port --write --plot doc/starting_point.png
 
-unit:
+unit: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 test: unit check-layout signoff

@@ -3,29 +3,13 @@ import sys
 from pathlib import Path
 
 from . import kit
-from .primitives import hbt_pair, rppd_array
-
-# sizes signed off in signoff/primitives.toml
-PRIMITIVES = [
-    (rppd_array, {"n": 4, "w": 1.0, "l": 4.0, "connection": "series"}),
-    (rppd_array, {"n": 4, "w": 1.0, "l": 2.0, "connection": "parallel"}),
-    (hbt_pair, {"nx": 1}),
-    (hbt_pair, {"nx": 4}),
-]
-
-
-def drawing(module):
-    return getattr(module, module.__name__.rsplit(".", 1)[1])
-
-
-def schematic(module, sizes):
-    return getattr(module, drawing(module).__name__ + "_schematic")(**sizes)
+from .primitives.catalogue import SIGNED_OFF, drawing, schematic
 
 
 def build(out):
     out = Path(out)
     written = []
-    for module, sizes in PRIMITIVES:
+    for module, sizes in SIGNED_OFF:
         cell = drawing(module)(**sizes)
         kit.write_gds(cell, out / "gds" / f"{cell.name}.gds")
         text = schematic(module, sizes)

@@ -3,14 +3,14 @@ from pathlib import Path
 import pytest
 
 from heslopecells import kit
-from heslopecells.build import PRIMITIVES, schematic
+from heslopecells.primitives.catalogue import SIGNED_OFF, schematic
 from heslopecells.sim import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def cells_text():
-    return "\n".join(schematic(module, sizes) for module, sizes in PRIMITIVES)
+    return "\n".join(schematic(module, sizes) for module, sizes in SIGNED_OFF)
 
 
 @pytest.fixture

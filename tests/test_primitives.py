@@ -1,9 +1,12 @@
+import subprocess
+import sys
+
 import klayout.db as db
 import pytest
 from conftest import pcell_label_ohm
 
 from heslopecells import kit
-from heslopecells.primitives import guard_ring, hbt_pair, rppd_array
+from heslopecells.primitives import catalogue, guard_ring, hbt_pair, rppd_array
 
 
 def device_lines(text):
@@ -79,3 +82,18 @@ def test_ring_rejects_empty_box_and_thin_ring(box, width):
     cell = kit.new_layout().create_cell("ring")
     with pytest.raises(ValueError):
         guard_ring.draw_substrate_ring(cell, *box, width=width)
+
+
+def test_catalogue_finds_each_signed_off_cell_by_name():
+    for module, sizes in catalogue.SIGNED_OFF:
+        assert catalogue.find(module.name(**sizes)) == (module, sizes)
+    with pytest.raises(catalogue.CatalogueError):
+        catalogue.find("rppd_array_s4_w1_l4", hbt_pair)
+    with pytest.raises(catalogue.CatalogueError):
+        catalogue.find("nokit_cell")
+
+
+def test_sim_does_not_import_the_build():
+    code = "import sys, heslopecells.sim.resistance; print('heslopecells.build' in sys.modules)"
+    done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True)
+    assert done.stdout.strip() == "False"

@@ -5,17 +5,17 @@ import sys
 from pathlib import Path
 
 from .. import kit
-from ..build import PRIMITIVES
 from ..primitives import rppd_array
+from ..primitives.catalogue import CatalogueError, find
 from .figures import FigureError, figure
 
 
 def sizes(cell):
-    """The sizes that heslopecells.build draws the named rppd array with."""
-    for module, chosen in PRIMITIVES:
-        if module is rppd_array and rppd_array.name(**chosen) == cell:
-            return chosen
-    raise FigureError(f"{cell} is no rppd array that heslopecells.build draws")
+    """The signed-off sizes of the named rppd array."""
+    try:
+        return find(cell, rppd_array)[1]
+    except CatalogueError as error:
+        raise FigureError(str(error)) from None
 
 
 def error_percent(simulated, design):

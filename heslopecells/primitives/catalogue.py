@@ -1,0 +1,34 @@
+from . import hbt_pair, rppd_array
+
+# sizes signed off in signoff/primitives.toml
+SIGNED_OFF = [
+    (rppd_array, {"n": 4, "w": 1.0, "l": 4.0, "connection": "series"}),
+    (rppd_array, {"n": 4, "w": 1.0, "l": 2.0, "connection": "parallel"}),
+    (hbt_pair, {"nx": 1}),
+    (hbt_pair, {"nx": 4}),
+]
+
+
+class CatalogueError(LookupError):
+    pass
+
+
+def drawing(module):
+    return getattr(module, module.__name__.rsplit(".", 1)[1])
+
+
+def schematic(module, sizes):
+    return getattr(module, drawing(module).__name__ + "_schematic")(**sizes)
+
+
+def cell_name(module, sizes):
+    return module.name(**sizes)
+
+
+def find(cell, module=None):
+    """The module and sizes of a signed-off cell, by its name."""
+    for kind, sizes in SIGNED_OFF:
+        if cell_name(kind, sizes) == cell and module in (None, kind):
+            return kind, sizes
+    what = module.__name__.rsplit(".", 1)[1] if module else "primitive"
+    raise CatalogueError(f"{cell} is no signed-off {what}")

@@ -10,7 +10,7 @@ heslopecells is a Python library of IHP SG13G2 layout primitives and the blocks 
 | rppd_array | `heslopecells/primitives/rppd_array.py` | n rppd segments in series or parallel, a dummy segment at each end tied to VSS at one head, in a substrate ring | PLUS, MINUS, VSS |
 | hbt_pair | `heslopecells/primitives/hbt_pair.py` | common-centroid npn13G2 pair (A B B A, Nx emitters each), a dummy at each end with every terminal on VSS, in a substrate ring | CA, CB, BA, BB, E, VSS |
 
-A substrate ring holds no device, so it is signed off inside the other two primitives. The sizes that are signed off are listed in `heslopecells/build.py`.
+A substrate ring holds no device, so it is signed off inside the other two primitives. The sizes that are signed off are listed in the catalogue, `heslopecells/primitives/catalogue.py`, which the build and the benches' post steps both read.
 
 ## Studies
 
