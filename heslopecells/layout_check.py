@@ -8,6 +8,7 @@ import klayout.db as db
 from . import kit
 
 GROUND = "VSS"
+ARRAYS = {"cmim"}
 
 
 class CheckError(Exception):
@@ -59,7 +60,7 @@ class Net:
 class Device:
     kind: str
     footprint: db.Polygon
-    terminals: db.Region
+    terminals: list = field(default_factory=list)
     nets: list = field(default_factory=list)
     role: str = ""
 
@@ -95,24 +96,47 @@ class Conductors:
         return net
 
 
-def find_devices(top):
+def find_devices(top, conductors):
     devices = []
+    level = {name: index for index, name in enumerate(conductors.names)}
+    metal1 = conductors.metals[0]
+    contacts = region(top, "Cont")
 
     # rppd heads (GatPoly) and body (PolyRes) as one footprint
     polyres = region(top, "PolyRes")
     resistors = (region(top, "GatPoly") + polyres).merged().interacting(polyres)
     for polygon in resistors.each():
-        devices.append(Device("rppd", polygon, db.Region()))
+        inside = contacts & db.Region(polygon)
+        devices.append(Device("rppd", polygon, [(0, metal1.interacting(inside))]))
 
     # one TRANS polygon per npn13G2
-    for polygon in region(top, "TRANS").each():
-        devices.append(Device("npn13G2", polygon, db.Region()))
+    transistors = region(top, "TRANS")
+    emitters = contacts + region(top, "EmWind")
+    for polygon in transistors.each():
+        inside = emitters & db.Region(polygon)
+        devices.append(Device("npn13G2", polygon, [(0, metal1.interacting(inside))]))
 
-    contacts = region(top, "Cont") + region(top, "EmWind")
-    metal1 = region(top, "Metal1")
-    for device in devices:
-        inside = contacts & db.Region(device.footprint)
-        device.terminals = metal1.interacting(inside)
+    # one Activ polygon per MOS unit, its gates reached through Cont on poly outside the Activ
+    poly = region(top, "GatPoly") - resistors
+    active = region(top, "Activ").outside(transistors).not_interacting(transistors)
+    gates = active & poly
+    implant = region(top, "pSD")
+    for polygon in active.interacting(gates).each():
+        diffusion = db.Region(polygon)
+        channel = gates & diffusion
+        gate_contacts = (contacts & poly.interacting(channel)) - diffusion
+        kind = "pmos" if not (implant & diffusion).is_empty() else "nmos"
+        terminals = [(0, metal1.interacting(contacts & (diffusion - channel))), (0, metal1.interacting(gate_contacts))]
+        devices.append(Device(kind, polygon, terminals))
+
+    # one MIM polygon per cap_cmim, bottom plate on Metal5 and top plate through Vmim
+    if "Metal5" in level and "TopMetal1" in level:
+        plates = region(top, "Vmim")
+        for polygon in region(top, "MIM").each():
+            mim = db.Region(polygon)
+            bottom = conductors.metals[level["Metal5"]].interacting(mim)
+            upper = conductors.metals[level["TopMetal1"]].interacting(plates & mim)
+            devices.append(Device("cmim", polygon, [(level["Metal5"], bottom), (level["TopMetal1"], upper)]))
     return devices
 
 
@@ -146,22 +170,23 @@ def find_nets(top, conductors, devices, faults):
 
     # unlabelled nets reached from device terminals
     for device in devices:
-        for terminal in device.terminals.each():
-            piece = db.Region(terminal)
-            for index, net in enumerate(nets):
-                if not net.metals[0].interacting(piece).is_empty():
-                    break
-            else:
-                nets.append(Net(set(), conductors.flood(0, piece)))
-                index = len(nets) - 1
-            if index not in device.nets:
-                device.nets.append(index)
+        for level, pieces in device.terminals:
+            for terminal in pieces.each():
+                piece = db.Region(terminal)
+                for index, net in enumerate(nets):
+                    if not net.metals[level].interacting(piece).is_empty():
+                        break
+                else:
+                    nets.append(Net(set(), conductors.flood(level, piece)))
+                    index = len(nets) - 1
+                if index not in device.nets:
+                    device.nets.append(index)
     return nets
 
 
-def classify(devices, nets):
-    """Marks each device active, dummy or floating."""
-    ground = {index for index, net in enumerate(nets) if GROUND in net.names}
+def classify(devices, nets, rails):
+    """Marks each device active, dummy or floating; a dummy reaches no port but the rails."""
+    ground = {index for index, net in enumerate(nets) if net.names & rails}
     parent = list(range(len(devices) + len(nets)))
 
     def root(node):
@@ -204,17 +229,32 @@ def rows(devices):
     return grouped
 
 
-def check_dummies(devices, faults):
+def check_dummies(devices, rails, faults):
     grouped = rows(devices)
+    counts = {kind: sum(1 for other, _ in grouped if other == kind) for kind, _ in grouped}
+    seen = dict.fromkeys(counts, 0)
     for kind, members in grouped:
-        if sum(1 for other, _ in grouped if other == kind) > 1:
+        place, count = seen[kind], counts[kind]
+        seen[kind] += 1
+        if count > 1:
             centre = members[0].footprint.bbox().center().y * kit.DBU
             title = f"the {kind} row at y = {centre:.2f} um"
         else:
             title = f"the {kind} row"
         for device in members:
             if device.role == "floating":
-                faults.append(f"the {kind} at {device.where()} is tied to neither {GROUND} nor a port")
+                faults.append(f"the {kind} at {device.where()} is tied to no rail ({', '.join(sorted(rails))}) and no port")
+
+        # an array's first and last rows are its dummy ring
+        if kind in ARRAYS:
+            if count < 3:
+                if place == 0:
+                    faults.append(f"the {kind} array has {count} rows, too few for a dummy ring")
+                continue
+            if place in (0, count - 1):
+                if any(device.role != "dummy" for device in members):
+                    faults.append(f"{title} is the {kind} array's edge but holds a device that is no dummy")
+                continue
         ends = True
         if members[0].role != "dummy":
             faults.append(f"no dummy at the left end of {title}")
@@ -264,17 +304,69 @@ def check_ring(top, conductors, devices, nets, faults):
     faults.append(f"the substrate ring contacts are not all on {GROUND}")
 
 
+def find_well_rings(top, conductors, nets):
+    """Closed ntap rings in NWell, each with its NWell, its contacts and the names of its net."""
+    wells = region(top, "NWell")
+    ntap = region(top, "Activ").not_interacting(region(top, "pSD")).inside(wells)
+    contacts = region(top, "Cont")
+    found = []
+    for polygon in ntap.each():
+        if not polygon.holes():
+            continue
+        taps = contacts & db.Region(polygon)
+        strap = conductors.metals[0].interacting(taps)
+        names = set()
+        for net in nets:
+            if not strap.is_empty() and not (net.metals[0] & strap).is_empty():
+                names |= net.names
+        well = wells.interacting(db.Region(polygon))
+        found.append((polygon, well, taps, names))
+    return found
+
+
+def check_wells(top, devices, rings, faults):
+    wells = region(top, "NWell")
+    missing = {}
+    for device in devices:
+        if device.kind != "pmos":
+            continue
+        footprint = db.Region(device.footprint)
+        well = wells.interacting(footprint)
+        if well.is_empty() or not (footprint - well).is_empty():
+            faults.append(f"the pmos at {device.where()} lies in no NWell")
+            continue
+        around = []
+        for polygon, ring_well, taps, names in rings:
+            if (ring_well & well).is_empty():
+                continue
+            if any((footprint - db.Region(db.Polygon(list(polygon.each_point_hole(hole))))).is_empty()
+                   for hole in range(polygon.holes())):
+                around.append((taps, names))
+        if not around:
+            missing.setdefault("no closed well ring around", []).append(device)
+        elif all(taps.is_empty() for taps, _ in around):
+            missing.setdefault("no Cont on the well ring around", []).append(device)
+        elif not any(names for taps, names in around if not taps.is_empty()):
+            missing.setdefault("no labelled net on the well ring around", []).append(device)
+    for phrase, members in missing.items():
+        faults.append(f"{phrase} {len(members)} pmos (the first at {members[0].where()})")
+
+
 def check_cell(top):
-    devices = find_devices(top)
-    if not devices:
-        return ["no rppd or npn13G2 devices"], devices
-    faults = []
     conductors = Conductors(top)
+    devices = find_devices(top, conductors)
+    if not devices:
+        return ["no devices (rppd, npn13G2, MOS or cmim)"], devices, set()
+    faults = []
     nets = find_nets(top, conductors, devices, faults)
-    classify(devices, nets)
+    rings = find_well_rings(top, conductors, nets)
+    wells = set().union(*(names for _, _, taps, names in rings if not taps.is_empty())) if rings else set()
+    rails = {GROUND} | wells
+    classify(devices, nets, rails)
     check_ring(top, conductors, devices, nets, faults)
-    check_dummies(devices, faults)
-    return faults, devices
+    check_wells(top, devices, rings, faults)
+    check_dummies(devices, rails, faults)
+    return faults, devices, wells
 
 
 def read_top(path):
@@ -304,18 +396,19 @@ def check_file(path):
     except CheckError as error:
         return False, f"{path}: fail: {error}"
     top = layout.top_cell()
-    faults, devices = check_cell(top)
+    faults, devices, wells = check_cell(top)
     if faults:
         return False, f"{path} {top.name}: fail: {'; '.join(faults)}"
     counts = ", ".join(
         f"{sum(1 for d in devices if d.kind == kind)} {kind}" for kind in sorted({d.kind for d in devices})
     )
     dummies = sum(1 for device in devices if device.role == "dummy")
-    return True, f"{path} {top.name}: pass ({counts}, {dummies} dummies, ring on {GROUND})"
+    rings = f"ring on {GROUND}" + (f", well ring on {', '.join(sorted(wells))}" if wells else "")
+    return True, f"{path} {top.name}: pass ({counts}, {dummies} dummies, {rings})"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="check substrate rings and dummies in primitive layouts")
+    parser = argparse.ArgumentParser(description="check substrate and well rings and dummies in primitive layouts")
     parser.add_argument("files", nargs="+", metavar="FILE.gds")
     args = parser.parse_args(argv)
     failed = 0
