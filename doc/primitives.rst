@@ -49,7 +49,16 @@ hbt pair
 Layout check
 ------------
 
-``python3 -m heslopecells.layout_check FILE.gds ...`` (``make check-layout``) finds in each top cell a closed ptap ring whose hole holds every rppd and npn13G2, whose contacts are on VSS, and a dummy at both ends of every row of devices. A device that reaches a port other than VSS is active, one that reaches only VSS is a dummy, and one that reaches neither is reported. A missing or unreadable GDS, a file without exactly one top cell, or a cell without devices fails.
+``python3 -m heslopecells.layout_check FILE.gds ...`` (``make check-layout``) reads each top cell's devices and nets from its own klayout.db connectivity (Metal1 to TopMetal2 through their vias, port labels on the pin text layers). It knows four kinds of device: an rppd (PolyRes with its GatPoly heads), an npn13G2 (its TRANS outline), a MOS unit (an Activ polygon that a GatPoly crosses, pmos where it carries pSD, its gate reached through Cont on poly outside the Activ) and a cap_cmim (its MIM polygon, with the Metal5 bottom plate and the TopMetal1 over Vmim as terminals).
+
+The rails are VSS and the net of every contacted well ring. A device that reaches a port other than a rail is active, one that reaches only rails (or rails and an open net) is a dummy, and one that reaches neither is reported. The check fails a cell where:
+
+- no closed ptap ring on VSS holds every device in its hole;
+- a pmos lies in no NWell, or its NWell holds no closed ntap ring around it, or that ring carries no Cont, or the ring's Metal1 is on no labelled net;
+- a row of devices of one kind (devices grouped by overlapping height) lacks a dummy at either end, or holds no active device;
+- a cmim array has fewer than three rows, or a unit of its first or last row is not a dummy.
+
+A missing or unreadable GDS, a file without exactly one top cell, or a cell without devices fails.
 
 Sign-off
 --------

@@ -28,7 +28,7 @@ The output network study derives the equations of filter (d), compares the four 
 
 ## Set-up
 
-The machine must have ngspice, KLayout, Magic, Netgen, Python 3.11 and the `signoff` command on its PATH, and PDK_ROOT must name the folder that holds ihp-sg13g2. The Python packages are installed into a virtual environment by `.ci/run`, or by hand with `pip install -e ".[test]"`.
+The machine must have ngspice, KLayout, Magic, Netgen, Python 3.11 with its venv module and the `signoff` command on its PATH, and PDK_ROOT must name the folder that holds ihp-sg13g2. Every make target that runs Python first creates the virtual environment `.venv` and installs the package with its test extras when they are missing or older than `pyproject.toml` (`make setup` does only that), and puts `.venv/bin` first on the PATH of what it runs, so that signoff's post steps find the package. `make` and `make test` are therefore the whole set-up. `.ci/run` also installs make, patch and the venv module from apt when they are missing.
 
 | Command | What it does |
 |---|---|
