@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from .. import kit
@@ -87,9 +88,10 @@ class Unit:
     implant: tuple
 
     def strap_span(self):
-        """Rows of Via1 on a strip need STRAP of metal, more than a short finger has."""
+        """Metal over a strip: the finger's height, or more on a short finger, for Via1 and Metal1 area (M1.d)."""
+        length = max(STRAP, math.ceil(kit.rule("M1_d") / STRAP / 0.005) * 0.005)
         middle = self.height / 2
-        return min(0.0, snap(middle - STRAP / 2)), max(self.height, snap(middle + STRAP / 2))
+        return min(0.0, snap(middle - length / 2)), max(self.height, snap(middle + length / 2))
 
 
 def _unit(layout, kind, w, l, ng):
