@@ -6,7 +6,8 @@ import pytest
 from conftest import pcell_label_ohm
 
 from heslopecells import kit
-from heslopecells.primitives import catalogue, guard_ring, hbt_pair, rppd_array
+from heslopecells.primitives import catalogue, guard_ring, hbt_pair, mos_mirror, rppd_array
+from heslopecells.primitives.common import shapes_of
 
 
 def device_lines(text):
@@ -91,6 +92,144 @@ def test_catalogue_finds_each_signed_off_cell_by_name():
         catalogue.find("rppd_array_s4_w1_l4", hbt_pair)
     with pytest.raises(catalogue.CatalogueError):
         catalogue.find("nokit_cell")
+
+
+MIRRORS = [sizes for module, sizes in catalogue.SIGNED_OFF if module is mos_mirror]
+
+
+@pytest.fixture(scope="module")
+def mirrors():
+    layout = kit.new_layout()
+    yield [(mos_mirror.mos_mirror(**sizes, layout=layout), sizes) for sizes in MIRRORS]
+    layout.clear()
+
+
+def texts(cell, metal):
+    layer = cell.layout().layer(*kit.pin_layer(metal))
+    return [(text.string, db.Point(text.x, text.y)) for text in db.Texts(cell.shapes(layer)).each()]
+
+
+def rows(cell):
+    """Unit Activ boxes by row, bottom row first, each left to right; the rings are the Activ with holes."""
+    boxes = [polygon.bbox() for polygon in shapes_of(cell, "Activ").each() if polygon.holes() == 0]
+    bottoms = sorted({box.bottom for box in boxes})
+    return [sorted((box for box in boxes if box.bottom == bottom), key=lambda box: box.left) for bottom in bottoms]
+
+
+def gates(cell, box):
+    channels = shapes_of(cell, "GatPoly") & shapes_of(cell, "Activ")
+    return (channels & db.Region(box)).count()
+
+
+def track_labels(cell, box):
+    """Port names of the Metal3 tracks that a unit's Metal2 straps reach through Via2."""
+    metal2 = shapes_of(cell, "Metal2").interacting(db.Region(box))
+    tracks = shapes_of(cell, "Metal3").interacting(shapes_of(cell, "Via2").interacting(metal2))
+    return {name for name, point in texts(cell, "Metal3") for track in tracks.each() if track.inside(point)}
+
+
+def top_row_branches(cell):
+    return [track_labels(cell, box) for box in rows(cell)[-1]]
+
+
+def branch_names(ratios):
+    return ["IN", *[f"OUT{index}" for index in range(1, len(ratios))]]
+
+
+def test_mirror_branches_have_their_ratios_of_units(mirrors):
+    for cell, sizes in mirrors:
+        drawn = dict.fromkeys(branch_names(sizes["ratios"]), 0)
+        for box, names in zip(rows(cell)[-1], top_row_branches(cell)):
+            if names:
+                (name,) = names
+                drawn[name] += gates(cell, box) / sizes["ng"]
+        assert list(drawn.values()) == list(sizes["ratios"]), cell.name
+
+
+def test_mirror_rows_end_in_dummies_on_the_rail(mirrors):
+    for cell, sizes in mirrors:
+        rail_name = mos_mirror.KINDS[sizes["kind"]][1]
+        metal1 = shapes_of(cell, "Metal1")
+        rails = [ring for ring in metal1.each() if ring.holes() and any(
+            name == rail_name and ring.inside(point) for name, point in texts(cell, "Metal1"))]
+        assert len(rails) == 1, cell.name
+        rail = db.Region(rails[0])
+        assert len(rows(cell)) == (2 if sizes["cascode"] else 1)
+        for row in rows(cell):
+            for box in (row[0], row[-1]):
+                where = db.Region(box)
+                assert not track_labels(cell, box) and shapes_of(cell, "Metal2").interacting(where).is_empty()
+                assert (metal1.interacting(where) - rail).is_empty(), (cell.name, box)
+                poly = shapes_of(cell, "GatPoly").interacting(where)
+                contacts = shapes_of(cell, "Cont").interacting(poly) - shapes_of(cell, "Activ")
+                assert contacts.count() >= sizes["ng"]
+                assert (contacts - rail).is_empty(), (cell.name, box)
+
+
+def test_mirror_branches_centre_on_the_row(mirrors):
+    for cell, sizes in mirrors:
+        active = [names for names in top_row_branches(cell) if names]
+        middle = (len(active) - 1) / 2
+        for name in branch_names(sizes["ratios"]):
+            places = [index for index, names in enumerate(active) if names == {name}]
+            assert sum(places) / len(places) == pytest.approx(middle), (cell.name, name)
+
+
+@pytest.mark.parametrize("ratios", [(2, 1, 2, 4, 8), (2, 2), (1, 4), (2, 4), (3, 2, 2)])
+def test_mirror_order_is_common_centroid_with_one_odd_branch(ratios):
+    units = mos_mirror.order(ratios)
+    middle = (len(units) - 1) / 2
+    for branch, count in enumerate(ratios):
+        places = [index for index, unit in enumerate(units) if unit == branch]
+        assert len(places) == count
+        assert sum(places) / count == pytest.approx(middle)
+
+
+@pytest.mark.parametrize("ratios", [(1, 3), (3, 5, 2)])
+def test_mirror_order_interdigitates_two_odd_branches(ratios):
+    units = mos_mirror.order(ratios)
+    assert [units.count(branch) for branch in range(len(ratios))] == list(ratios)
+
+
+def test_mirror_devices_match_the_schematic(mirrors):
+    for cell, sizes in mirrors:
+        drawn = sum(gates(cell, box) for row in rows(cell) for box in row) / sizes["ng"]
+        assert drawn == len(device_lines(mos_mirror.mos_mirror_schematic(**sizes))), cell.name
+
+
+def test_mirror_ports_are_labelled_in_the_top_cell(mirrors):
+    for cell, sizes in mirrors:
+        names = [name for metal in ("Metal1", "Metal2", "Metal3") for name, _ in texts(cell, metal)]
+        assert sorted(names) == sorted(mos_mirror.ports(sizes["kind"], sizes["ratios"], sizes["cascode"]))
+
+
+def test_mirror_drawn_once_per_layout():
+    layout = kit.new_layout()
+    first = mos_mirror.nmos_mirror((2, 2), layout=layout)
+    again = mos_mirror.mos_mirror("nmos", (2, 2), 2.0, 1.0, 1, False, layout=layout)
+    assert again.cell_index() == first.cell_index()
+    assert [cell.name for cell in layout.each_cell()].count(first.name) == 1
+    assert mos_mirror.pmos_mirror((2, 2), layout=layout).cell_index() != first.cell_index()
+
+
+@pytest.mark.parametrize("sizes", [
+    {"kind": "jfet"}, {"ratios": ()}, {"ratios": (4,)}, {"ratios": (2, 0)}, {"ratios": (2, 1.5)},
+    {"ng": 0}, {"ng": 101}, {"ng": 1.5}, {"w": 0.14}, {"w": 10.01}, {"w": 0.29, "ng": 2},
+    {"l": 0.12}, {"l": 10.01}, {"kind": "pmos", "l": 0.12}, {"kind": "pmos", "w": 10.01}, {"w": 0.255},
+])
+def test_mirror_sizes_out_of_range(sizes):
+    with pytest.raises(ValueError):
+        mos_mirror.mos_mirror(**sizes, layout=kit.new_layout())
+    with pytest.raises(ValueError):
+        mos_mirror.mos_mirror_schematic(**sizes)
+    with pytest.raises(ValueError):
+        mos_mirror.name(**sizes)
+
+
+@pytest.mark.parametrize("sizes", [{"w": 0.15, "l": 0.13}, {"w": 10.0, "l": 10.0}, {"w": 0.26}, {"ng": 100, "w": 20.0}])
+def test_mirror_sizes_at_the_limits(sizes):
+    text = mos_mirror.mos_mirror_schematic(**sizes)
+    assert len(device_lines(text)) == 6
 
 
 def test_sim_does_not_import_the_build():

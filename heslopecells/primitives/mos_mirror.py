@@ -165,10 +165,9 @@ def _row_levels(unit, base):
                (snap(base + low), snap(base + high)))
 
 
-def _draw_row(cell, unit, xs, roles, row, sources, ring):
-    """One row of units: dummies and, where sources is 'rail', the sources on the rail bus below the row.
-
-    Returns the risers (x, strap edge, branch, 'up' or 'down') that the tracks must meet."""
+def _draw_row(cell, unit, xs, roles, row, sources, ends):
+    """A row of units with its end dummies on the rail, and its sources too where sources is 'rail'; returns the
+    risers (x, strap edge, branch, 'up' or 'down') that the tracks must meet."""
     for x in xs:
         place(cell, unit.cell, x, row.base)
 
@@ -203,10 +202,10 @@ def _draw_row(cell, unit, xs, roles, row, sources, ring):
 
     # rail bus across the row, or a plate from each end dummy to the ring
     if sources == "rail":
-        rect(cell, "Metal1", ring[0], row.rail[0], ring[1], row.rail[1])
+        rect(cell, "Metal1", ends[0], row.rail[0], ends[1], row.rail[1])
     else:
-        rect(cell, "Metal1", ring[0], row.rail[0], xs[0] + unit.width, row.rail[1])
-        rect(cell, "Metal1", xs[-1], row.rail[0], ring[1], row.rail[1])
+        rect(cell, "Metal1", ends[0], row.rail[0], xs[0] + unit.width, row.rail[1])
+        rect(cell, "Metal1", xs[-1], row.rail[0], ends[1], row.rail[1])
     return risers
 
 
@@ -250,8 +249,8 @@ def mos_mirror(kind="nmos", ratios=(2, 2), w=2.0, l=1.0, ng=1, cascode=False, la
     top = mirror.gate[1]
     if cascode:
         middle = _tracks(snap(top + TRACK_GAP), branches)
-        for (x1, x2) in middle:
-            rect(cell, "Metal3", first, x1, last, x2)
+        for y1, y2 in middle:
+            rect(cell, "Metal3", first, y1, last, y2)
         _meet(cell, risers, middle, "up")
         low, _ = unit.strap_span()
         base = snap(middle[-1][1] + TRACK_GAP + kit.rule("M1_b") + BUS - low)
@@ -275,8 +274,11 @@ def mos_mirror(kind="nmos", ratios=(2, 2), w=2.0, l=1.0, ng=1, cascode=False, la
     rect(cell, "Metal2", riser_x - STRAP / 2, gate_middle - LANDING / 2, riser_x + STRAP / 2, gate_middle + LANDING / 2)
     rect(cell, "Metal3", riser_x - STRAP / 2, gate_middle, riser_x + STRAP / 2, outputs[0][1])
 
-    # rail ring, and for pmos its well inside a substrate ring
+    # the rail bus widened down into the ring, so every source of the row sees the same rail
     inner = (ring_x[0], snap(mirror.rail[0] - RING_GAP), ring_x[1], snap(outputs[-1][1] + RING_GAP))
+    rect(cell, "Metal1", ring_x[0], snap(inner[1] - RING_WIDTH / 2), ring_x[1], mirror.rail[1])
+
+    # rail ring, and for pmos its well inside a substrate ring
     if kind == "nmos":
         draw_substrate_ring(cell, *inner, width=RING_WIDTH)
     else:
