@@ -1,4 +1,4 @@
-from . import hbt_pair, rppd_array
+from . import hbt_pair, mos_mirror, rppd_array
 
 # sizes signed off in signoff/primitives.toml
 SIGNED_OFF = [
@@ -6,6 +6,10 @@ SIGNED_OFF = [
     (rppd_array, {"n": 4, "w": 1.0, "l": 2.0, "connection": "parallel"}),
     (hbt_pair, {"nx": 1}),
     (hbt_pair, {"nx": 4}),
+    (mos_mirror, {"kind": "nmos", "ratios": (2, 1, 2, 4, 8), "w": 4.0, "l": 2.0, "ng": 1, "cascode": True}),
+    (mos_mirror, {"kind": "nmos", "ratios": (2, 2), "w": 2.0, "l": 1.0, "ng": 1, "cascode": False}),
+    (mos_mirror, {"kind": "pmos", "ratios": (1, 4), "w": 40.0, "l": 0.5, "ng": 8, "cascode": True}),
+    (mos_mirror, {"kind": "pmos", "ratios": (2, 4), "w": 4.0, "l": 1.0, "ng": 1, "cascode": False}),
 ]
 
 
@@ -18,7 +22,7 @@ def drawing(module):
 
 
 def schematic(module, sizes):
-    return getattr(module, drawing(module).__name__ + "_schematic")(**sizes)
+    return getattr(module, module.__name__.rsplit(".", 1)[1] + "_schematic")(**sizes)
 
 
 def cell_name(module, sizes):

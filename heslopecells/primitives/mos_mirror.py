@@ -83,3 +83,7 @@ def nmos_mirror_schematic(ratios=(2, 2), w=2.0, l=1.0, ng=1, cascode=False):
 
 def pmos_mirror_schematic(ratios=(2, 2), w=2.0, l=1.0, ng=1, cascode=False):
     return _mirror_schematic("pmos", ratios, w, l, ng, cascode)
+
+
+def mos_mirror_schematic(kind="nmos", ratios=(2, 2), w=2.0, l=1.0, ng=1, cascode=False):
+    return _mirror_schematic(kind, ratios, w, l, ng, cascode)
