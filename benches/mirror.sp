@@ -1,14 +1,13 @@
 sg13_lv mirror ratios
-* each mirror takes its reference into IN from a current source and drives outputs held at their working voltages
-* trim DAC and equalizer bias on vdd (2.5 V), comparator load and tail on a 1.2 V rail
+* each mirror takes its reference into IN from a current source, with its outputs held at their working voltages
 
 .param iunit_dac=5u iunit_bias=145u iunit_comparator=10u
 
 Vsupply vdd 0 {vdd}
 Vsupply12 vdd12 0 1.2
 
-* trim DAC: outputs at the emitter of its npn13G2 cascode
-* VB follows IN as a replica bias would; a fixed VB cannot hold both cascodes in saturation over the kit's spread of Vth
+* trim DAC, outputs at the emitter of its npn13G2 cascode
+* VB follows IN, as a replica bias would. A fixed VB cannot keep both cascodes saturated over the kit's spread of Vth.
 Idac vdd in_dac {2*iunit_dac}
 Vdac_vb vb_dac in_dac 0.18
 Vdac1 out1_dac 0 0.6
@@ -17,7 +16,7 @@ Vdac3 out3_dac 0 0.6
 Vdac4 out4_dac 0 0.6
 Xdac in_dac out1_dac out2_dac out3_dac out4_dac vb_dac 0 nmos_mirror_2_1_2_4_8_w4_l2_ng1_cas
 
-* equalizer bias: output into the npn13G2 reference at its lowest collector voltage
+* equalizer bias, output into the npn13G2 reference at its lowest collector voltage
 Ibias in_bias 0 {iunit_bias}
 Vbias_vb in_bias vb_bias 0.39
 Vbias1 out1_bias 0 0.9

@@ -125,11 +125,11 @@ def printed_shifts(log, instance, count):
 
 
 def by_shifts(log, instance, branches, gm_over_i, w, l, diode_gds_over_i=0.0):
-    """Ratio error of OUT1 in percent, less the nominal, as the plain sum of the printed shifts of each unit; the input
-    side's share shrinks by the diode's own output conductance, which its falling gate voltage also lowers."""
+    """Ratio error of OUT1 in percent, less the nominal, as the plain sum of the printed shifts of each unit. The input
+    side's share shrinks by the diode's own output conductance, because a falling gate voltage also lowers its drain."""
     shifts = printed_shifts(log, instance, len(branches))
-    change = {unit: -gm_over_i * values["delvto"] + (values["factuo"] - 1) + (values["w"] / w - 1) - (values["l"] / l - 1)
-              for unit, values in shifts.items()}
+    change = {unit: -gm_over_i * values["delvto"] + (values["factuo"] - 1) + (values["w"] / w - 1)
+              - (values["l"] / l - 1) for unit, values in shifts.items()}
     mean = [sum(change[unit] for unit, branch in enumerate(branches, 1) if branch == side) / branches.count(side)
             for side in (0, 1)]
     return 100 * (mean[1] - mean[0] * gm_over_i / (gm_over_i + diode_gds_over_i))
@@ -157,8 +157,8 @@ TAIL_UNITS = (TAIL, "xtail", [0, 0, 1, 1, 1, 1], 7.64, 4e-6, 1e-6)
 
 @pytest.mark.parametrize("units", [
     pytest.param(LOAD_UNITS, id="load", marks=pytest.mark.xfail(strict=True, reason=(
-        "at seed 11 the plain sum gives -2.18 % against -2.01 % simulated; it weighs the w and l shifts at 1 where "
-        "the kit gives 1.12 and 0.57 in this unit, and leaves out the input diode's own g_ds/I (0.39 /V)"))),
+        "at seed 11 the plain sum gives -2.18 % against -2.01 % simulated, because it weighs the w and l shifts at 1 "
+        "where the kit gives 1.12 and 0.57 in this unit and leaves out the input diode's own g_ds/I (0.39 /V)"))),
     pytest.param(TAIL_UNITS, id="tail", marks=pytest.mark.xfail(strict=True, reason=(
         "seed 11 moves the tail's ratio by only 0.22 %, under the 0.5 % this case asks for"))),
 ])
@@ -185,7 +185,7 @@ STEP = {"delvto": 1e-3, "factuo": 0.01, "w": 0.01, "l": 0.01}
 
 def unit_steps(simulate, cell, instance, branches, w, l, output):
     """Change of OUT1's current in percent for a step in each parameter of one input and one output unit, each
-    altered alone in the nominal bench; the input steps carry the diode's own response."""
+    altered alone in the nominal bench. The input steps carry the diode's own response."""
     device = "nsg13_lv_nmos" if cell.startswith("nmos") else "nsg13_lv_pmos"
     nominal = {"delvto": 0.0, "factuo": 1.0, "w": w, "l": l}
     lines = [".control"]
