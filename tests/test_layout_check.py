@@ -8,6 +8,7 @@ import pytest
 
 from heslopecells import kit, layout_check
 from heslopecells.build import build
+from heslopecells.primitives.catalogue import SIGNED_OFF
 from heslopecells.primitives.common import label, place, rect, shapes_of
 from heslopecells.primitives.guard_ring import draw_substrate_ring, draw_well_ring
 
@@ -65,9 +66,9 @@ def resistor_row(path, cut=None, drop_dummy=False, left_dummy="VSS"):
 def test_primitives_pass(tmp_path, capsys):
     build(tmp_path)
     files = sorted(str(path) for path in (tmp_path / "gds").glob("*.gds"))
-    assert len(files) == 4
+    assert len(files) == len(SIGNED_OFF)
     assert layout_check.main(files) == 0
-    assert capsys.readouterr().out.count(": pass") == 4
+    assert capsys.readouterr().out.count(": pass") == len(SIGNED_OFF)
 
 
 def test_ring_with_one_grid_gap(tmp_path):
@@ -129,6 +130,7 @@ def test_dummy_faults(tmp_path, case, phrase):
     ("guard_ring_deleted", NO_RING, 4),
     ("dummy_deleted", "no dummy at the right end of the rppd row", 2),
     ("hbt_dummy_deleted", "no dummy at the right end of the npn13G2 row", 2),
+    ("well_ring_deleted", "no closed well ring around", 2),
 ])
 def test_fault_patch_is_caught(tmp_path, patch, phrase, failing):
     copy = tmp_path / "repo"
