@@ -1,4 +1,4 @@
-from . import hbt_pair, rppd_array
+from . import cmim_array, hbt_pair, rppd_array
 
 # sizes signed off in signoff/primitives.toml
 SIGNED_OFF = [
@@ -6,6 +6,8 @@ SIGNED_OFF = [
     (rppd_array, {"n": 4, "w": 1.0, "l": 2.0, "connection": "parallel"}),
     (hbt_pair, {"nx": 1}),
     (hbt_pair, {"nx": 4}),
+    (cmim_array, {"rows": 3, "columns": 3, "w": 4.4, "l": 4.4}),
+    (cmim_array, {"rows": 4, "columns": 4, "w": 6.5, "l": 6.5, "split": (8, 8)}),
 ]
 
 
