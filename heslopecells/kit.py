@@ -2,6 +2,7 @@ import functools
 import json
 import os
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -82,7 +83,16 @@ def library():
     for path in (python, python / "pycell4klayout-api" / "source" / "python"):
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # the kit's library writes each PCell module to the temp folder and deletes it after import, so processes
+    # that load it at once remove each other's files; each process imports through a folder of its own
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="sg13g2_pycell_") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared
 
     found = db.Library.library_by_name(LIBRARY)
     if found is None:

@@ -70,7 +70,7 @@ def _whole(value, least, what):
         raise ValueError(f"{what} {value} must be a whole number of {least} or more")
 
 
-def _check(rows, columns, w, l, split):
+def _check_sizes(rows, columns, w, l, split):
     _whole(rows, 1, "row count")
     _whole(columns, 2, "column count")
     low, high = _value("cmim_minLW") * 1e6, _value("cmim_maxLW") * 1e6
@@ -83,6 +83,10 @@ def _check(rows, columns, w, l, split):
             _whole(count, 1, "split count")
         if sum(split) != rows * columns:
             raise ValueError(f"split {split} does not add up to {rows} x {columns} units")
+
+
+def _check(rows, columns, w, l, split):
+    _check_sizes(rows, columns, w, l, split)
 
     # a TopVia2 on every plate under its own track, tracks clear of each other and of the far spine
     cell = unit(w, l)
@@ -144,8 +148,8 @@ def unit_ff(w, l):
 
 
 def design_ff(rows=3, columns=3, w=5.0, l=5.0, split=None):
-    """Typical capacitance of each top-plate port, in fF."""
-    _check(rows, columns, w, l, split)
+    """Typical capacitance of each top-plate port, in fF (sizes checked against the kit's range, not drawn)."""
+    _check_sizes(rows, columns, w, l, split)
     units = {}
     for row in layout_ports(rows, columns, split):
         for port in row:
