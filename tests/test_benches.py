@@ -4,13 +4,16 @@ import re
 import pytest
 
 from conftest import pcell_label_ohm
-from heslopecells.primitives import rppd_array
-from heslopecells.sim import resistance
+from heslopecells.primitives import cmim_array, rppd_array
+from heslopecells.sim import capacitance, resistance
 from heslopecells.sim.figures import figure
 
 THERMAL_VOLTAGE = 8.617333e-5 * (27 + 273.15)
 RPPD = {"tt": (260, 27), "ss_www_m40": (286, -40), "ss_www_85": (286, 85), "ff_bbb_m40": (234, -40), "ff_bbb_85": (234, 85)}
 CELLS = ["rppd_array_s4_w1_l4", "rppd_array_p4_w1_l2"]
+CMIM = {"tt": ("typ", 27), "ss_www_m40": ("wcs", -40), "ss_www_85": ("wcs", 85), "ff_bbb_m40": ("bcs", -40),
+        "ff_bbb_85": ("bcs", 85)}
+CMIM_CELLS = ["cmim_array_3x3_w4p4_l4p4", "cmim_array_4x4_w6p5_l6p5_s8_8"]
 AREA = re.compile(r"(?m)^@q\.xnx(\d)\.xq(\d)\.qnpn13g2\[area\] = (\S+)$")
 
 
@@ -67,3 +70,44 @@ def test_hbt_sample_against_drawn_areas(simulate):
         expected = 1000 * 1.018 * THERMAL_VOLTAGE * math.log(half_b / half_a)
         assert abs(expected) > 0.5
         assert figure(log, f"dvbe_nx{nx}_mv") == pytest.approx(expected, rel=0.03)
+
+
+def cmim_by_hand(cell, level, temp):
+    """The kit's cmim_core per port in fF: 1.5 fF/um2 scaled by the corner, 40 aF/um of perimeter at every corner,
+    tc1 3.6e-6 and tc2 2e-9 about 27 C."""
+    sizes = capacitance.sizes(cell)
+    w, l = sizes["w"], sizes["l"]
+    area = 1.5 * {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}[level]
+    change = temp - 27
+    unit = (w * l * area + 2 * (w + l) * 0.04) * (1 + 3.6e-6 * change + 2e-9 * change**2)
+    split = sizes.get("split")
+    if split is None:
+        return {f"{cell}_plus": sizes["rows"] * sizes["columns"] * unit}
+    return {f"{cell}_plusa": split[0] * unit, f"{cell}_plusb": split[1] * unit}
+
+
+def test_cmim_typical_against_area_and_perimeter(simulate):
+    log = simulate("benches/cmim.sp", ["CAP"])
+    for cell in CMIM_CELLS:
+        for key, value in cmim_by_hand(cell, "typ", 27).items():
+            assert figure(log, f"{key}_ff") == pytest.approx(value, rel=2e-4), key
+
+
+@pytest.mark.parametrize("corner", CMIM)
+def test_cmim_error_by_hand_at_each_corner(simulate, corner):
+    level, temp = CMIM[corner]
+    log = simulate("benches/cmim.sp", ["CAP"], temp=temp, cap=level)
+    found = capacitance.errors(log, CMIM_CELLS)
+    for cell in CMIM_CELLS:
+        design = cmim_array.design_ff(**capacitance.sizes(cell))
+        for port, value in cmim_by_hand(cell, level, temp).items():
+            expected = 100 * (value / design[port.rsplit("_", 1)[1].upper()] - 1)
+            assert found[port] == pytest.approx(expected, abs=0.01), port
+
+
+def test_cmim_split_ratio_of_one_sample(simulate):
+    log = simulate("benches/cmim.sp", ["CAP"], seed=5, mismatch=True)
+    cell = CMIM_CELLS[1]
+    a, b = figure(log, f"{cell}_plusa_ff"), figure(log, f"{cell}_plusb_ff")
+    assert a != pytest.approx(b, rel=1e-5)
+    assert figure(log, f"{cell}_ratio_pct") == pytest.approx(100 * (a / b - 1), rel=1e-6)

@@ -6,7 +6,7 @@ import pytest
 from conftest import pcell_label_ohm
 
 from heslopecells import kit
-from heslopecells.primitives import catalogue, guard_ring, hbt_pair, rppd_array
+from heslopecells.primitives import catalogue, cmim_array, guard_ring, hbt_pair, rppd_array
 
 
 def device_lines(text):
@@ -97,3 +97,103 @@ def test_sim_does_not_import_the_build():
     code = "import sys, heslopecells.sim.resistance; print('heslopecells.build' in sys.modules)"
     done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True)
     assert done.stdout.strip() == "False"
+
+
+def mim_units(cell):
+    """Each MIM of a cmim array as (column, row, port): the TopMetal2 label that its TopVia2 reaches, or None."""
+    layout = cell.layout()
+    shapes = lambda name: db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(name)))).merged()  # noqa: E731
+    mims, vias, tracks = shapes("MIM"), shapes("TopVia2"), shapes("TopMetal2")
+    texts = db.Texts(cell.shapes(layout.layer(*kit.pin_layer("TopMetal2"))))
+    first = next(mims.each()).bbox()
+    geometry = cmim_array.unit(round(first.width() * kit.DBU, 3), round(first.height() * kit.DBU, 3))
+    nets = {text.string: tracks.interacting(db.Texts(text)) for text in texts.each()}
+    units = []
+    for mim in mims.each():
+        box = mim.bbox()
+        column, row = round(box.left * kit.DBU / geometry.pitch_x), round(box.bottom * kit.DBU / geometry.pitch_y)
+        reached = vias.interacting(db.Region(mim))
+        ports = [port for port, net in nets.items() if not reached.is_empty() and not (net & reached).is_empty()]
+        assert len(ports) <= 1
+        units.append((column, row, ports[0] if ports else None))
+    return units
+
+
+def test_cmim_units_dummy_ring_and_plates():
+    layout = kit.new_layout()
+    cell = cmim_array.cmim_array(3, 4, 4.4, 4.4, layout=layout)
+    units = mim_units(cell)
+    assert len(units) == 5 * 6
+    dummies = {(column, row) for column, row, port in units if port is None}
+    ring = {(column, row) for column in range(6) for row in range(5) if column in (0, 5) or row in (0, 4)}
+    assert dummies == ring
+    assert sorted(port for _, _, port in units if port) == ["PLUS"] * 12
+
+    # dummies on one Metal5 frame, actives on another sheet
+    metal5 = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("Metal5")))).merged()
+    mims = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("MIM")))).merged()
+    plates = [db.Region(polygon) for polygon in metal5.each() if not mims.interacting(db.Region(polygon)).is_empty()]
+    assert sorted(mims.interacting(plate).count() for plate in plates) == [12, 18]
+    assert cmim_array.cmim_array(3, 4, 4.4, 4.4, layout=layout).cell_index() == cell.cell_index()
+
+
+@pytest.mark.parametrize("sizes", [
+    {"rows": 0}, {"rows": 2.5}, {"rows": True}, {"columns": 1}, {"w": 1.0}, {"l": 1.1}, {"w": 80.0, "l": 80.0},
+    {"w": 2.0, "l": 2.0}, {"split": (4, 4)}, {"split": (0, 9)}, {"split": (3, 3, 3)}, {"split": (4.5, 4.5)},
+    {"split": (4, 5), "w": 5.0, "l": 5.0},
+], ids=["rows0", "rows_half", "rows_bool", "columns1", "narrow", "short", "over_area", "plate_small", "split_sum",
+        "split_zero", "split_three", "split_half", "split_short_unit"])
+def test_cmim_sizes_out_of_range(sizes):
+    sizes = {"rows": 3, "columns": 3, "w": 6.5, "l": 6.5} | sizes
+    with pytest.raises(ValueError):
+        cmim_array.cmim_array(**sizes, layout=kit.new_layout())
+    with pytest.raises(ValueError):
+        cmim_array.cmim_array_schematic(**sizes)
+
+
+@pytest.mark.parametrize("rows, columns, split", [(4, 4, (8, 8)), (3, 3, (4, 5)), (3, 4, (6, 6)), (2, 4, (2, 6))])
+def test_cmim_split_shares_its_centroid(rows, columns, split):
+    layout = kit.new_layout()
+    units = mim_units(cmim_array.cmim_array(rows, columns, 6.5, 6.5, split, layout=layout))
+    centre = ((columns + 1) / 2, (rows + 1) / 2)
+    for port, count in zip(("PLUSA", "PLUSB"), split):
+        placed = [(column, row) for column, row, owner in units if owner == port]
+        assert len(placed) == count
+        assert sum(column for column, _ in placed) / count == pytest.approx(centre[0])
+        assert sum(row for _, row in placed) / count == pytest.approx(centre[1])
+    grid = cmim_array.layout_ports(rows, columns, split)
+    assert {(column, row, owner) for column, row, owner in units if owner} == {
+        (column + 1, row + 1, grid[row][column]) for row in range(rows) for column in range(columns)}
+
+
+def test_cmim_even_halves_are_a_checkerboard():
+    grid = cmim_array.layout_ports(4, 4, (8, 8))
+    assert all(grid[row][column] == ("PLUSA" if (row + column) % 2 == 0 else "PLUSB")
+               for row in range(4) for column in range(4))
+
+
+def test_cmim_two_odd_counts_are_not_common_centroid():
+    grid = cmim_array.layout_ports(4, 4, (5, 11))
+    rows = [row for row in range(4) for column in range(4) if grid[row][column] == "PLUSA"]
+    assert sum(rows) / len(rows) != pytest.approx(1.5)
+
+
+def test_cmim_schematic_has_every_unit_top_plate_first():
+    text = cmim_array.cmim_array_schematic(3, 3, 4.4, 4.4)
+    lines = device_lines(text)
+    assert len(lines) == 25
+    assert text.splitlines()[0] == ".subckt cmim_array_3x3_w4p4_l4p4 PLUS MINUS VSS"
+    assert sum(line.startswith("XC") and " PLUS MINUS cap_cmim w=4.4u l=4.4u" in line for line in lines) == 9
+    dummies = [line.split() for line in lines if line.startswith("XD")]
+    assert len(dummies) == 16 and len({fields[1] for fields in dummies}) == 16
+    assert all(fields[2] == "VSS" for fields in dummies)
+    split = cmim_array.cmim_array_schematic(4, 4, 6.5, 6.5, (8, 8))
+    assert ".subckt cmim_array_4x4_w6p5_l6p5_s8_8 PLUSA PLUSB MINUS VSS" in split
+    assert [line.split()[1] for line in device_lines(split) if line.startswith("XC")].count("PLUSA") == 8
+
+
+def test_cmim_design_value_from_area_and_perimeter():
+    assert cmim_array.unit_ff(5.0, 5.0) == pytest.approx(25 * 1.5 + 20 * 0.04)
+    assert cmim_array.design_ff(3, 3, 4.4, 4.4) == pytest.approx({"PLUS": 9 * (4.4 * 4.4 * 1.5 + 17.6 * 0.04)})
+    assert cmim_array.design_ff(3, 4, 6.5, 6.5, (4, 8)) == pytest.approx(
+        {"PLUSA": 4 * cmim_array.unit_ff(6.5, 6.5), "PLUSB": 8 * cmim_array.unit_ff(6.5, 6.5)})
