@@ -45,7 +45,7 @@ def unit(w, l):
     box = plates[0]
     plate = tuple(round(value, 3) for value in (box.left, box.bottom, box.right, box.top))
 
-    # neighbours are on other nets across every gap: MIM, Metal5 (wide) and TopMetal1 spacing
+    # any neighbour may be on another net, so each gap takes the widest of the MIM, wide Metal5 and TopMetal1 spacings
     def gap(overhang):
         overhang = max(0.0, overhang)
         return max(kit.rule("Mim_b"), 2 * kit.rule("Mim_c") + kit.rule("Mn_f"), 2 * overhang + kit.rule("TM1_b"),
