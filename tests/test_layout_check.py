@@ -127,7 +127,7 @@ def test_dummy_faults(tmp_path, case, phrase):
 
 
 @pytest.mark.parametrize("patch, phrase, failing", [
-    ("guard_ring_deleted", NO_RING, 4),
+    ("guard_ring_deleted", NO_RING, len(SIGNED_OFF)),
     ("dummy_deleted", "no dummy at the right end of the rppd row", 2),
     ("hbt_dummy_deleted", "no dummy at the right end of the npn13G2 row", 2),
     ("well_ring_deleted", "no closed well ring around", 2),

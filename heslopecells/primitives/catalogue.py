@@ -1,4 +1,4 @@
-from . import hbt_pair, mos_mirror, rppd_array
+from . import cmim_array, hbt_pair, mos_mirror, rppd_array
 
 # sizes signed off in signoff/primitives.toml
 SIGNED_OFF = [
@@ -10,6 +10,8 @@ SIGNED_OFF = [
     (mos_mirror, {"kind": "nmos", "ratios": (2, 2), "w": 2.0, "l": 1.0, "ng": 1, "cascode": False}),
     (mos_mirror, {"kind": "pmos", "ratios": (1, 4), "w": 40.0, "l": 0.5, "ng": 8, "cascode": True}),
     (mos_mirror, {"kind": "pmos", "ratios": (2, 4), "w": 4.0, "l": 1.0, "ng": 1, "cascode": False}),
+    (cmim_array, {"rows": 3, "columns": 3, "w": 4.4, "l": 4.4}),
+    (cmim_array, {"rows": 4, "columns": 4, "w": 6.5, "l": 6.5, "split": (8, 8)}),
 ]
 
 
