@@ -1,5 +1,9 @@
+import argparse
 import math
+import os
 import re
+import sys
+from pathlib import Path
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
@@ -37,3 +41,23 @@ def figure(text, name):
     if not math.isfinite(values[0]):
         raise FigureError(f"{name} is not a finite number")
     return values[0]
+
+
+def post_step(argv, description, errors, failures=()):
+    """A bench's post step: reads the run's log, hands it with the named cells to errors(text, cells) and prints each
+    result as NAME_error_pct; exits 1 with an error line when anything is missing or garbled."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--log", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    log = args.log or (Path(os.environ["SIGNOFF_DIR"], "run.log") if os.environ.get("SIGNOFF_DIR") else None)
+    try:
+        if log is None:
+            raise FigureError("give --log or set SIGNOFF_DIR")
+        found = errors(Path(log).read_text(errors="replace"), args.cells)
+    except (OSError, FigureError, *failures) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name}_error_pct = {value:.6g}")
+    return 0

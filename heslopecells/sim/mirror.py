@@ -1,13 +1,10 @@
-import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 from .. import kit
 from ..primitives import mos_mirror
 from ..primitives.catalogue import CatalogueError, find
-from .figures import FigureError, figure
+from .figures import FigureError, figure, post_step
 
 
 def ratios(cell):
@@ -41,21 +38,7 @@ def errors(text, cells):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="mirror output ratios against their unit counts")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--log", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    log = args.log or (Path(os.environ["SIGNOFF_DIR"], "run.log") if os.environ.get("SIGNOFF_DIR") else None)
-    try:
-        if log is None:
-            raise FigureError("give --log or set SIGNOFF_DIR")
-        found = errors(Path(log).read_text(errors="replace"), args.cells)
-    except (OSError, FigureError, kit.KitError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for output, value in found.items():
-        print(f"{output}_error_pct = {value:.6g}")
-    return 0
+    return post_step(argv, "mirror output ratios against their unit counts", errors, (kit.KitError,))
 
 
 if __name__ == "__main__":
