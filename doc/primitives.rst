@@ -8,6 +8,11 @@ Substrate ring
 
 ``draw_substrate_ring`` places a closed ptap ring of Activ, pSD, Cont and Metal1 around a given box, 0.78 um wide (the kit's smallest ptap), with pSD 0.03 um beyond Activ and one row of contacts at minimum pitch. The VSS label lies on the ring's Metal1. A ring holds no device, which LVS refuses, so it is signed off inside the other two primitives.
 
+Well ring
+---------
+
+``draw_well_ring`` places a closed ntap ring (Activ without pSD, one row of Cont, Metal1) around a given box, 0.78 um wide, with the net's label on its Metal1 (VDD unless named). One NWell covers the ring and its inside and reaches 0.31 um beyond the ring, the larger of the kit's NWell enclosures of ntap (NW.e) and of pSD Activ (NW.c). It draws no nBuLay. A ring holds no device, so it is signed off inside the pmos mirrors, where it stands inside a substrate ring 1.0 um beyond its NWell.
+
 rppd array
 ----------
 
@@ -46,6 +51,96 @@ hbt pair
    * - VSS
      - substrate ring and dummies
 
+sg13_lv mirrors
+---------------
+
+``nmos_mirror(ratios, w, l, ng, cascode)`` and ``pmos_mirror(...)`` (both drawn by ``mos_mirror(kind, ...)``) place the kit's nmos or pmos PCell as identical units of total width w over ng fingers and length l, one PCell and one Activ a unit, 0.4 um apart in one row. ``ratios`` gives each branch's unit count, the input branch first. The row is common-centroid when at most one branch has an odd count, that branch's odd unit standing in the middle, and interdigitated otherwise (``order``). A dummy unit stands at each end of every row with every terminal on the rail. The mirror row's sources join a Metal1 rail bus below the row, which is widened into the ring. Gates are brought out on poly to contacts outside the Activ and a Metal1 gate bus. Drains rise through Via1 and Metal2 to one Metal3 track a branch.
+
+With ``cascode=True`` a second row of cascode units of the same size stands above the mirror row in the same order, with its own end dummies, and each cascode source is joined to its branch's mirror drain. The mirror gates are tied to IN, the input cascode's drain, and the cascode gates to VB (a wide-swing cascode, whose VB is set from outside). Without the cascode, IN is the input branch's drain and gate.
+
+The nmos mirror stands in a substrate ring on VSS. The pmos mirror stands in a well ring on VDD, which is also its rail and bulk, inside a substrate ring on VSS. Each unit with its own Activ is needed by the layout check, and a finger under 0.3 um that is no multiple of 10 nm is refused because the kit's PCell leaves it without contacts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - IN
+     - reference input, tied to the mirror gates (Metal3)
+   * - OUT1 ... OUTk
+     - outputs in the order of ``ratios`` (Metal3)
+   * - VB
+     - cascode gates, cascoded form only (Metal1)
+   * - VSS
+     - substrate ring, and the nmos rail and bulk (Metal1)
+   * - VDD
+     - pmos only: well ring, rail and bulk (Metal1)
+
+The signed-off sizes are chosen for their uses in the equalizer and the calibration neighbour.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Use
+     - Unit current in the bench
+     - Size (um)
+   * - nmos_mirror_2_1_2_4_8_w4_l2_ng1_cas
+     - 4-bit trim DAC, a 2-unit reference and bits of 1, 2, 4 and 8 units
+     - 5 uA, outputs at 0.6 V, VB 0.18 V above IN
+     - 62.14 x 21.10
+   * - pmos_mirror_1_4_w40_l0p5_ng8_cas
+     - equalizer bias, 0.58 mA into the npn13G2 reference from VCC
+     - 145 uA, output at 0.9 V, VB 0.39 V below IN
+     - 61.98 x 22.48
+   * - nmos_mirror_2_2_w2_l1_ng1
+     - comparator load on 1.2 V
+     - 10 uA, output at 0.42 V
+     - 16.10 x 7.36
+   * - pmos_mirror_2_4_w4_l1_ng1
+     - comparator tail on 1.2 V
+     - 10 uA, output at 0.8 V
+     - 24.44 x 13.54
+
+The bias mirror's unit is w 40 um over 8 fingers because at w 10 um it would run at 0.46 V of overdrive against a threshold of 0.34 V, and no drop across the mirror row would keep both the mirror and the input cascode saturated. At w 40 um the output cascode sees 1.27 V, under the 1.32 V that an sg13_lv device may see. The bench holds VB a fixed step from IN, as a replica bias would, because a fixed VB cannot keep both cascodes saturated over the kit's spread of threshold. The generator of VB belongs to the blocks that use the mirrors and is not designed yet.
+
+cmim array
+----------
+
+``cmim_array(rows, columns, w, l, split)`` places rows x columns of active cap_cmim units of w x l um inside one ring of dummy units of the same size, at a pitch of the unit plus the widest of the kit's MIM, wide Metal5 and TopMetal1 spacings (1.8 um for the signed-off sizes). The active units share one Metal5 bottom plate (MINUS), tapped by Via4 in the gaps between active columns, never under a MIM, down to Metal4 strips and a bus out over the ring. Each active top plate rises through TopVia2 to a TopMetal2 track, one a row, and the tracks meet on a spine over a dummy column. The dummies' Metal5 forms one frame, stacked down to the substrate ring on VSS, and their top plates are left open, so LVS keeps each dummy as a device of its own.
+
+With ``split=(a, b)`` the active units form two capacitors with the common bottom plate, in point-symmetric pairs along a serpentine, which gives a checkerboard for equal even halves. A split needs two TopMetal2 tracks on each plate, and so units of about 6.2 um or more. At least two columns are needed, because the bottom plate is tapped between columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - PLUS, or PLUSA and PLUSB
+     - top plates (TopMetal2 spine)
+   * - MINUS
+     - common bottom plate (Metal4 bus)
+   * - VSS
+     - substrate ring and the dummies' bottom plates (Metal1)
+
+The design value ``design_ff`` is units x (w l x 1.5 fF/um2 + 2 (w + l) x 40 aF/um), the kit's specific and perimeter capacitance from its rule table. The kit's width delta (cmim_lwd) is left out, because the kit's model does not use it, so the PCell's own label reads 0.4 % higher.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Use
+     - Design value
+     - Size (um)
+   * - cmim_array_3x3_w4p4_l4p4
+     - coupling capacitor near the equalizer's C_M (0.265 pF in the notch form)
+     - 267.70 fF
+     - 34.02 x 34.02
+   * - cmim_array_4x4_w6p5_l6p5_s8_8
+     - two equal halves for the calibration's comparison at unity, about 1 pF in all
+     - 2 x 515.32 fF
+     - 52.82 x 52.82
+
 Layout check
 ------------
 
@@ -63,7 +158,7 @@ A missing or unreadable GDS, a file without exactly one top cell, or a cell with
 Sign-off
 --------
 
-``signoff/primitives.toml`` signs off two sizes of each primitive with drc, lvs, pex, a bench of its own and the faults below, at the typical corner and the all-wcs and all-bcs extremes at -40 C and 85 C. Each row's limit was set from the hand calculation in its ``about`` before the bench first ran. The figures below are from the sign-off run of commit 0aa4e44 (SIGNOFF PASS).
+``signoff/primitives.toml`` signs off two or more sizes of each primitive with drc, lvs, pex, a bench of its own and the faults below, at the typical corner and the all-wcs and all-bcs extremes at -40 C and 85 C, on the extracted netlists. Each row's limit was set from the hand calculation in its ``about`` before the bench first ran, with one exception: the cmim deck was run by hand at three corners while it was being debugged, before its rows were committed, and the 3 x 3 array's extracted wiring (4.6 fF) was seen before its wiring allowance was written. The figures below are from the sign-off run of commit 2d706cc (SIGNOFF PASS, 10 cells, 19 rows, 6 faults). A mismatch row gives the mean and the mean less and plus three sigma of 40 samples.
 
 .. list-table::
    :header-rows: 1
@@ -93,6 +188,80 @@ Sign-off
      - mean -0.30
      - -9.85
      - +9.26
+   * - trim DAC OUT1 (1 unit) ratio error (%)
+     - -0.6 to +3.7
+     - +0.60
+     - +0.35 (ss_www_m40)
+     - +1.98 (ff_bbb_85)
+   * - trim DAC OUT4 (8 units) ratio error (%)
+     - -0.6 to +3.7
+     - +0.60
+     - +0.35 (ss_www_m40)
+     - +1.98 (ff_bbb_85)
+   * - trim DAC OUT1, mean ± 3σ of 40 samples (%)
+     - -9.6 to +11.1
+     - mean +0.08
+     - -6.48
+     - +6.64
+   * - trim DAC OUT4, mean ± 3σ of 40 samples (%)
+     - -6.0 to +7.5
+     - mean +0.41
+     - -3.20
+     - +4.03
+   * - bias mirror OUT1 ratio error (%)
+     - -0.7 to +1.7
+     - +0.34
+     - +0.29 (ss_www_m40)
+     - +0.55 (ff_bbb_85)
+   * - bias mirror OUT1, mean ± 3σ of 40 samples (%)
+     - -2.6 to +3.4
+     - mean +0.33
+     - -0.93
+     - +1.59
+   * - comparator load OUT1 ratio error (%)
+     - -3.6 to +3.2
+     - +0.04
+     - -2.50 (ss_www_m40)
+     - +2.19 (ff_bbb_85)
+   * - comparator load OUT1, mean ± 3σ of 40 samples (%)
+     - -12.8 to +12.9
+     - mean +0.28
+     - -7.92
+     - +8.48
+   * - comparator tail OUT1 ratio error (%)
+     - -3.4 to -0.2
+     - -1.76
+     - -2.29 (ss_www_m40)
+     - -1.22 (ff_bbb_85)
+   * - comparator tail OUT1, mean ± 3σ of 40 samples (%)
+     - -5.3 to +1.7
+     - mean -1.95
+     - -4.35
+     - +0.46
+   * - cmim_array_3x3_w4p4_l4p4 capacitance error (%)
+     - -10.5 to +13.5
+     - +1.74
+     - -8.05 (ff_bbb_m40)
+     - +11.52 (ss_www_85)
+   * - cmim_array_4x4_w6p5_l6p5_s8_8 PLUSA capacitance error (%)
+     - -10.5 to +13
+     - +1.58
+     - -8.28 (ff_bbb_m40)
+     - +11.44 (ss_www_85)
+   * - cmim_array_4x4_w6p5_l6p5_s8_8 PLUSB capacitance error (%)
+     - -10.5 to +13
+     - +1.57
+     - -8.29 (ff_bbb_m40)
+     - +11.44 (ss_www_85)
+   * - cmim_array_4x4_w6p5_l6p5_s8_8 PLUSA / PLUSB - 1, mean ± 3σ of 40 samples (%)
+     - ±0.45
+     - mean +0.03
+     - -0.23
+     - +0.28
+
+Every mirror row lies within its hand figure and allowance. The systematic error of a mirror comes from the drain voltages that differ between input and output, which the ``about`` of each row works out from the square law and the kit's single-unit curves. The DAC's systematic error runs at about 80 % of the hand figure, because the cascode-node offsets are 20 % smaller than the hand linearisation gives, and its input cascode sits at a V_DS of about 0.12 V at ff_bbb_85, at the edge of saturation, which gives the +2 % there. The hand mismatch figures, Pelgrom's law with the kit's own mismatch parameters (a threshold shift of 3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos over the square root of the gate area, a mobility factor of 0.5 % um and 0.33 % um, and width and length shifts of 4 nm and 2 nm that do not scale with area), run about 10 % high for the DAC and 14 % high for the bias mirror against 300 samples of the schematics (a run of commit 154c7e0), because the kit's current moves only 0.57 to 0.87 % for 1 % of length and the DAC's cascode lowers each unit's threshold sensitivity. The comparator load's sigma of 2.85 % is large against the comparator's 4-bit offset trim (Design review of the architecture, S6), and a w 4, l 2 unit would halve it.
+
+The cmim figures differ from the hand calculation by the extracted wiring alone, +1.74 % on the 3 x 3 array and +1.58 % on each half of the split, within the 3.7 % and 3.0 % that the kit's Magic coefficients bound it by. The kit scales only the area term at the corners (1.1 at wcs, 0.9 at bcs). The checkerboard gives both halves of the split the same wiring to within 0.005 %.
 
 The simulated rppd body is 0.59 % below the kit's own figure at tt because the kit's rppd subcircuit widens the segment by 0.006 um and the r3_cmc model widens it again by its own xw of 0.006 um. The kit's npn13G2 mismatch scales the area of every device by agauss(1, 0.1) whatever its Nx, so a larger Nx does not match better in simulation.
 
@@ -111,3 +280,9 @@ The simulated rppd body is 0.59 % below the kit's own figure at tt because the k
    * - hbt_dummy_deleted
      - patch to ``hbt_pair`` that drops the right-hand dummy
      - layout check (LVS drops a shorted dummy)
+   * - well_ring_deleted
+     - patch to ``draw_well_ring`` that draws no ntap ring, leaving the NWell
+     - layout check (no closed well ring around the pmos of both pmos mirrors)
+   * - mirror_spacing
+     - patch to ``mos_mirror`` that sets the unit spacing to 0.2 um, under the kit's Activ space (Act.b, 0.21 um)
+     - drc

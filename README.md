@@ -9,8 +9,11 @@ heslopecells is a Python library of IHP SG13G2 layout primitives and the blocks 
 | substrate_ring | `heslopecells/primitives/guard_ring.py` | closed ptap ring (Activ, pSD, Cont, Metal1) around a given box | VSS |
 | rppd_array | `heslopecells/primitives/rppd_array.py` | n rppd segments in series or parallel, a dummy segment at each end tied to VSS at one head, in a substrate ring | PLUS, MINUS, VSS |
 | hbt_pair | `heslopecells/primitives/hbt_pair.py` | common-centroid npn13G2 pair (A B B A, Nx emitters each), a dummy at each end with every terminal on VSS, in a substrate ring | CA, CB, BA, BB, E, VSS |
+| well_ring | `heslopecells/primitives/guard_ring.py` | closed ntap ring (Activ, Cont, Metal1) in an NWell that covers it and the box inside | VDD or a named net |
+| nmos_mirror, pmos_mirror | `heslopecells/primitives/mos_mirror.py` | sg13_lv unit devices in one row, common-centroid or interdigitated by ratio, a dummy at each end of every row, an optional cascode row; nmos in a substrate ring, pmos in a well ring inside a substrate ring | IN, OUT1 ... OUTk, VB (cascode), VSS, VDD (pmos) |
+| cmim_array | `heslopecells/primitives/cmim_array.py` | cap_cmim units in rows and columns inside a ring of dummy units, one capacitor or two interleaved ones on a common bottom plate, in a substrate ring | PLUS or PLUSA and PLUSB, MINUS, VSS |
 
-A substrate ring holds no device, so it is signed off inside the other two primitives. The sizes that are signed off are listed in the catalogue, `heslopecells/primitives/catalogue.py`, which the build and the benches' post steps both read.
+The rings hold no device, so they are signed off inside the other primitives. The sizes that are signed off are listed in the catalogue, `heslopecells/primitives/catalogue.py`, which the build and the benches' post steps both read.
 
 ## Studies
 
