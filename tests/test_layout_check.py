@@ -192,6 +192,9 @@ def pmos_row(path, ring="closed"):
     elif ring == "no_cont":
         cut_layers(cell, ["Cont"], db.Box(kit.um(well[0]), kit.um(well[1]), kit.um(well[2]), kit.um(well[3]))
                    - db.Box(kit.um(inner[0]), kit.um(inner[1]), kit.um(inner[2]), kit.um(inner[3])))
+    elif ring == "no_well":
+        cell.flatten(True)
+        cut_layers(cell, ["NWell"], db.Box(kit.um(well[0] - 1), kit.um(well[1] - 1), kit.um(well[2] + 1), kit.um(well[3] + 1)))
     elif ring == "unlabelled":
         cell.shapes(layout.layer(*kit.pin_layer("Metal1"))).clear()
         label(cell, "VSS", "Metal1", well[0] - 1.39, 0.5)
@@ -211,6 +214,7 @@ def test_pmos_row_in_a_well_ring_passes(tmp_path):
     ("gap", "no closed well ring around 3 pmos"),
     ("no_cont", "no Cont on the well ring around 3 pmos"),
     ("unlabelled", "no labelled net on the well ring around 3 pmos"),
+    ("no_well", "the pmos at x = 3.09 um, y = 0.50 um lies in no NWell"),
 ])
 def test_well_ring_faults(tmp_path, ring, phrase):
     passed, line = layout_check.check_file(pmos_row(tmp_path / "row.gds", ring=ring))
