@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from ..primitives.catalogue import CatalogueError, find
+
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -41,6 +43,14 @@ def figure(text, name):
     if not math.isfinite(values[0]):
         raise FigureError(f"{name} is not a finite number")
     return values[0]
+
+
+def signed_off(cell, module):
+    """The catalogue's sizes of a signed-off cell of the given primitive."""
+    try:
+        return find(cell, module)[1]
+    except CatalogueError as error:
+        raise FigureError(str(error)) from None
 
 
 def post_step(argv, description, errors, failures=()):

@@ -3,16 +3,12 @@ import sys
 
 from .. import kit
 from ..primitives import mos_mirror
-from ..primitives.catalogue import CatalogueError, find
-from .figures import FigureError, figure, post_step
+from .figures import FigureError, figure, post_step, signed_off
 
 
 def ratios(cell):
     """Unit counts of the named mirror, input branch first."""
-    try:
-        return find(cell, mos_mirror)[1]["ratios"]
-    except CatalogueError as error:
-        raise FigureError(str(error)) from None
+    return signed_off(cell, mos_mirror)["ratios"]
 
 
 def current(text, name):

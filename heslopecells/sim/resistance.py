@@ -3,16 +3,12 @@ import sys
 
 from .. import kit
 from ..primitives import rppd_array
-from ..primitives.catalogue import CatalogueError, find
-from .figures import FigureError, figure, post_step
+from .figures import FigureError, figure, post_step, signed_off
 
 
 def sizes(cell):
     """The signed-off sizes of the named rppd array."""
-    try:
-        return find(cell, rppd_array)[1]
-    except CatalogueError as error:
-        raise FigureError(str(error)) from None
+    return signed_off(cell, rppd_array)
 
 
 def error_percent(simulated, design):
