@@ -60,6 +60,24 @@ def signed_off(cell, module):
         raise FigureError(str(error)) from None
 
 
+def run_file(given, name, option="--log"):
+    """The file given, or else name in the run's folder, $SIGNOFF_DIR."""
+    if given:
+        return Path(given)
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise FigureError(f"give {option} or set SIGNOFF_DIR")
+    return Path(os.environ["SIGNOFF_DIR"], name)
+
+
+def print_figures(found, digits=6):
+    """One 'name = number' line each; a value that is not finite fails before any is printed."""
+    for name, value in found.items():
+        if not math.isfinite(value):
+            raise FigureError(f"{name} is not a finite number")
+    for name, value in found.items():
+        print(f"{name} = {value:.{digits}g}")
+
+
 def post_step(argv, description, errors, failures=()):
     """A bench's post step: reads the run's log, hands it with the named cells to errors(text, cells) and prints each
     result as NAME_error_pct; exits 1 with an error line when anything is missing or garbled."""
@@ -67,14 +85,10 @@ def post_step(argv, description, errors, failures=()):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--log", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    log = args.log or (Path(os.environ["SIGNOFF_DIR"], "run.log") if os.environ.get("SIGNOFF_DIR") else None)
     try:
-        if log is None:
-            raise FigureError("give --log or set SIGNOFF_DIR")
-        found = errors(Path(log).read_text(errors="replace"), args.cells)
+        found = errors(run_file(args.log, "run.log").read_text(errors="replace"), args.cells)
+        print_figures({f"{name}_error_pct": value for name, value in found.items()})
     except (OSError, FigureError, *failures) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name}_error_pct = {value:.6g}")
     return 0

@@ -71,3 +71,12 @@ def mu(network):
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def mu_at(network, frequency):
+    return float(mu(network)[index(network, frequency)])
+
+
+def least_mu(network, low, high):
+    """Least mu from low to high, both edges on the grid."""
+    return float(np.min(mu(network)[band(network, low, high)]))

@@ -1,0 +1,223 @@
+"""Command bench soa: the largest DC voltages across the cell's npn13G2 and sg13_lv devices at its operating point.
+
+signoff runs it once for each corner and sample, from the project's root, with $SIGNOFF_HEADER (models, .temp,
+seed, vdd), $SIGNOFF_NETLIST (the cells), $SIGNOFF_DIR (the run's folder) and SIGNOFF_VDD set."""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+from typing import NamedTuple
+
+from .. import kit
+from . import ngspice
+from .figures import FigureError, print_figures
+
+HBT = "npn13g2"
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+TERMINALS = {HBT: ("c", "b", "e", "bn"), MOS[0]: ("d", "g", "s", "b"), MOS[1]: ("d", "g", "s", "b")}
+PASSIVE = ("inductor2", "cap_cmim", "rppd", "rsil", "rhigh")
+# parasitic and ideal R, C and L elements
+PASSIVE_LETTERS = "rcl"
+LV_PAIRS = {"V_GS": ("g", "s"), "V_GD": ("g", "d"), "V_DS": ("d", "s"), "V_GB": ("g", "b")}
+GROUND = ("0", "gnd")
+PORTS = ("rfin", "rfout", "vcc", "vss")
+PORT_OHM = 50
+DUT = "xdut"
+PROBE = re.compile(r"^v\(([^)]+)\)\s*=\s*(\S+)\s*$", re.M)
+
+
+class Device(NamedTuple):
+    path: str
+    kind: str
+    nets: dict
+
+
+def cards(text):
+    """Lines in lower case, continuations joined, comments dropped."""
+    found = []
+    for raw in text.lower().splitlines():
+        line = re.split(r";|\s\$|//", raw)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not found:
+                raise FigureError("the netlist opens with a continuation line")
+            found[-1] += " " + line[1:].strip()
+        else:
+            found.append(line)
+    return found
+
+
+def connections(words):
+    """The words before the first parameter."""
+    plain = []
+    for word in words:
+        if "=" in word or word == "params:":
+            break
+        plain.append(word)
+    return plain
+
+
+def subcircuits(text):
+    """Each .subckt as name to (ports, cards)."""
+    table, current = {}, None
+    for line in cards(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise FigureError(f"nested .subckt {words[1]} in {current[0]} is not read")
+            if len(words) < 2:
+                raise FigureError("a .subckt line names no cell")
+            current = (words[1], connections(words[2:]), [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise FigureError(".ends without .subckt")
+            table[current[0]] = current[1:]
+            current = None
+        elif current is not None:
+            current[2].append(line)
+    if current is not None:
+        raise FigureError(f".subckt {current[0]} has no .ends")
+    return table
+
+
+def top(table):
+    """The one subcircuit that no other instantiates."""
+    used = {connections(line.split())[-1] for _, lines in table.values() for line in lines if line.startswith("x")}
+    tops = sorted(set(table) - used)
+    if len(tops) != 1:
+        raise FigureError(f"the netlist holds {len(tops)} top cells ({', '.join(tops)}); give --cell")
+    return tops[0]
+
+
+def devices(text, cell=None):
+    """The cell's name, ports, npn13G2 and sg13_lv devices (nets as ngspice names them under xdut) and a count of
+    the passives it ignores; an unknown device fails."""
+    table = subcircuits(text)
+    cell = (cell or top(table)).lower()
+    if cell not in table:
+        raise FigureError(f"the netlist defines no .subckt {cell}")
+    found, ignored = [], Counter()
+
+    def walk(name, path, nets, stack):
+        ports, lines = table[name]
+        local = lambda net: "0" if net in GROUND else nets.get(net, f"{path}{net}")
+        for line in lines:
+            words = line.split()
+            if words[0] == ".param":
+                continue
+            if words[0].startswith("."):
+                raise FigureError(f"{name}: the card {words[0]} is not read")
+            letter, instance = words[0][0], f"{path}{words[0]}"
+            if letter != "x":
+                if letter not in PASSIVE_LETTERS:
+                    raise FigureError(f"{name}: unknown element {words[0]}")
+                ignored[letter.upper()] += 1
+                continue
+            *terminals, model = connections(words[1:])
+            if model in TERMINALS:
+                if len(terminals) != len(TERMINALS[model]):
+                    raise FigureError(f"{name}: {words[0]} has {len(terminals)} terminals, not {len(TERMINALS[model])}")
+                found.append(Device(instance.removeprefix(f"{DUT}."), model,
+                                    dict(zip(TERMINALS[model], map(local, terminals)))))
+            elif model in PASSIVE:
+                ignored[model] += 1
+            elif model in table:
+                if model in stack:
+                    raise FigureError(f"{model} instantiates itself")
+                if len(terminals) != len(table[model][0]):
+                    raise FigureError(f"{name}: {words[0]} has {len(terminals)} nets for the {len(table[model][0])} "
+                                      f"ports of {model}")
+                walk(model, f"{instance}.", dict(zip(table[model][0], map(local, terminals))), stack + (model,))
+            else:
+                raise FigureError(f"{name}: {words[0]} is an unknown subcircuit {model}")
+
+    ports = table[cell][0]
+    if missing := [port for port in PORTS if port not in ports]:
+        raise FigureError(f"{cell} has no port {', '.join(missing).upper()}")
+    walk(cell, f"{DUT}.", {port: port for port in ports}, (cell,))
+    if not any(device.kind == HBT for device in found):
+        raise FigureError(f"{cell} holds no npn13G2")
+    if not any(device.kind in MOS for device in found):
+        raise FigureError(f"{cell} holds no sg13_lv device")
+    return cell, ports, found, ignored
+
+
+def probed(found):
+    return sorted({net for device in found for net in device.nets.values()} - {"0"})
+
+
+def deck(header, netlist, cell, ports, vdd, nets):
+    """One operating point of the cell: VCC at vdd, VSS at 0, RFIN and RFOUT to ground through 50 ohm."""
+    lines = [f"* soa of {cell}", f'.include "{header}"', f'.include "{netlist}"', f"{DUT} {' '.join(ports)} {cell}",
+             f"vsoa_vcc vcc 0 {vdd}", "vsoa_vss vss 0 0", f"rsoa_rfin rfin 0 {PORT_OHM}",
+             f"rsoa_rfout rfout 0 {PORT_OHM}", ".control", "op"]
+    lines += ["print " + " ".join(f"v({net})" for net in nets[at:at + 8]) for at in range(0, len(nets), 8)]
+    return "\n".join([*lines, ".endc"])
+
+
+def voltages(log, nets):
+    """The printed voltage of every net; one missing or not a number fails."""
+    printed = {name: value for name, value in PROBE.findall(log)}
+    volts = {"0": 0.0}
+    for net in nets:
+        try:
+            volts[net] = float(printed[net])
+        except (KeyError, ValueError):
+            raise FigureError(f"ngspice printed no voltage for {net}") from None
+        if not math.isfinite(volts[net]):
+            raise FigureError(f"v({net}) is not finite")
+    return volts
+
+
+def worst(found, volts):
+    """The largest V_CE of any npn13G2 and the largest |V_GS|, |V_GD|, |V_DS| or |V_GB| of any sg13_lv device, each
+    as (value, device, what)."""
+    vce = [(volts[device.nets["c"]] - volts[device.nets["e"]], device.path, "V_CE")
+           for device in found if device.kind == HBT]
+    lv = [(abs(volts[device.nets[one]] - volts[device.nets[other]]), device.path, pair)
+          for device in found if device.kind in MOS for pair, (one, other) in LV_PAIRS.items()]
+    if not vce or not lv:
+        raise FigureError("no npn13G2 or no sg13_lv device to judge")
+    return {"vce_max_v": max(vce, key=lambda item: item[0]), "lv_max_v": max(lv, key=lambda item: item[0])}
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise FigureError(f"{name} is not set; signoff runs this as a command bench")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="largest DC voltages across the cell's HBTs and sg13_lv devices")
+    parser.add_argument("--cell", help="the cell (default: the netlist's one top .subckt)")
+    args = parser.parse_args(argv)
+    try:
+        header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
+        folder, vdd = Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_VDD")
+        if not math.isfinite(float(vdd)):
+            raise FigureError(f"SIGNOFF_VDD={vdd} is no number")
+        header.read_text()
+        cell, ports, found, ignored = devices(netlist.read_text(), args.cell)
+        nets = probed(found)
+        log = ngspice.run(deck(header.resolve(), netlist.resolve(), cell, ports, vdd, nets), folder, "soa", minutes=5)
+        results = worst(found, voltages(log, nets))
+        print_figures({name: value for name, (value, _, _) in results.items()}, digits=9)
+    except (OSError, ValueError, FigureError, kit.KitError, subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, (value, path, what) in results.items():
+        print(f"* {name.removesuffix('_v')}: {path} {what} {value:.4g} V")
+    kinds = Counter(device.kind for device in found)
+    print("* judged:", ", ".join(f"{kind} {count}" for kind, count in sorted(kinds.items())))
+    print("* ignored:", ", ".join(f"{kind} {count}" for kind, count in sorted(ignored.items())) or "none")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
