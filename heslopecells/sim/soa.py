@@ -26,6 +26,8 @@ LV_PAIRS = {"V_GS": ("g", "s"), "V_GD": ("g", "d"), "V_DS": ("d", "s"), "V_GB": 
 GROUND = ("0", "gnd")
 PORTS = ("rfin", "rfout", "vcc", "vss")
 PORT_OHM = 50
+# the DC path that a biased detector input gives a tap
+OTHER_PORT_OHM = "1meg"
 DUT = "xdut"
 PROBE = re.compile(r"^v\(([^)]+)\)\s*=\s*(\S+)\s*$", re.M)
 
@@ -152,10 +154,13 @@ def probed(found):
 
 
 def deck(header, netlist, cell, ports, vdd, nets):
-    """One operating point of the cell: VCC at vdd, VSS at 0, RFIN and RFOUT to ground through 50 ohm."""
+    """One operating point of the cell: VCC at vdd, VSS at 0, RFIN and RFOUT to ground through 50 ohm, and every
+    other port through 1 Mohm."""
     lines = [f"* soa of {cell}", f'.include "{header}"', f'.include "{netlist}"', f"{DUT} {' '.join(ports)} {cell}",
              f"vsoa_vcc vcc 0 {vdd}", "vsoa_vss vss 0 0", f"rsoa_rfin rfin 0 {PORT_OHM}",
-             f"rsoa_rfout rfout 0 {PORT_OHM}", ".control", "op"]
+             f"rsoa_rfout rfout 0 {PORT_OHM}"]
+    lines += [f"rsoa_{port} {port} 0 {OTHER_PORT_OHM}" for port in ports if port not in PORTS]
+    lines += [".control", "op"]
     lines += ["print " + " ".join(f"v({net})" for net in nets[at:at + 8]) for at in range(0, len(nets), 8)]
     return "\n".join([*lines, ".endc"])
 

@@ -1,0 +1,24 @@
+equalizer operating point
+* supply current at vdd, and Q1's collector current against the design value held in the cell's parameters
+
+Vsupply vcc 0 {vdd}
+Rin rfin 0 50
+Rout rfout 0 50
+Xdut rfin rfout tap8 tap12 vcc 0 equalizer
+Vdesign design 0 {ic1_design}
+
+* detector load
+Ctap8 tap8 0 13.5f
+Rtap8 tap8 0 1meg
+Ctap12 tap12 0 13.5f
+Rtap12 tap12 0 1meg
+
+.control
+op
+let ivcc_ma = -1000*i(vsupply)
+let ic1_ma = 1000*(@q.xdut.xq1a.qnpn13g2[ic] + @q.xdut.xq1b.qnpn13g2[ic])
+let ic1_error_pct = 100*(ic1_ma/(1000*v(design)) - 1)
+print ivcc_ma ic1_ma ic1_error_pct
+.endc
+
+.end
