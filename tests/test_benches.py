@@ -264,7 +264,8 @@ def test_cmim_split_ratio_of_one_sample(simulate):
     assert figure(log, f"{cell}_ratio_pct") == pytest.approx(100 * (a / b - 1), rel=1e-6)
 
 
-INDUCTORS = ["inductor_w6_s2p1_d80_n1", "inductor_w6_s2p5_d80_n2", "inductor_w8_s2p5_d100_n2", "inductor_w4_s2p1_d80_n3"]
+INDUCTORS = ["inductor_w6_s2p1_d80_n1", "inductor_w6_s2p5_d80_n2", "inductor_w8_s2p5_d100_n2", "inductor_w4_s2p1_d80_n3",
+             "inductor_w6_s2p1_d40_n1", "inductor_w6_s2p1_d124_n1", "inductor_w6_s2p1_d130_n2", "inductor_w6_s2p1_d140_n2"]
 
 
 def test_inductor_bench_on_known_networks(tmp_path):
