@@ -1,7 +1,7 @@
 * equalizer: cascode with double-tuned input and filter (d) output network, 2.5 V
-* sizes by the output network study and the hand-tuned input of the equalizer schematic issue, until the sizing study
-* inductors are inductor2 sets of the primitives catalogue (w s d um, turns); capacitors are m units of cap_cmim;
-* resistors are m parallel rppd segments
+* hand sizes (Equalizer document, Sizing) until the sizing study rewrites the .param lines
+* inductors are inductor2 sets of the primitives catalogue (w s d um, turns), capacitors m units of cap_cmim,
+* resistors m parallel rppd segments
 
 * input match
 .param cin_side=12.02u

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the first review of the architecture (Design review of the architecture) to its failing case, the fix taken into the design and the bench that will cover it. The first review was made by reading the architecture (heslopecells architecture), by hand calculation and by small ngspice runs of single npn13G2 devices, as its introduction states. Findings R5 and R6 also quote a sampled study of filter (d) networks and one five-HBT transient. Only three layout primitives are built so far (the substrate guard ring, the rppd resistor array and the common-centroid npn13G2 pair with dummies), with their own sign-off, and the output network study (Output network study) has run R1 and R5 on a hand model of the equalizer. None of the tests below has been run against a built equalizer, so each row names the part that will bring its test and the pending row that holds it until then. A row named equalizer:spec:mu is the mu row of the equalizer specification, and equalizer:spec:\* stands for all of them until the benches exist.
+This table follows each finding of the first review of the architecture (Design review of the architecture) to its failing case, the fix taken into the design and the bench that covers it. The first review was made by reading the architecture (heslopecells architecture), by hand calculation and by small ngspice runs of single npn13G2 devices, as its introduction states. Findings R5 and R6 also quote a sampled study of filter (d) networks and one five-HBT transient. The equalizer schematic and its sp, noise, op and soa benches now exist, and the equalizer sign-off run RUN_EQ (`signoff run signoff/equalizer.toml`, 35 corners and 40 samples at tt, on the schematic) covers R1, R2, R4, R5, R7, S5, N1 and N2 as each row says. Its figures are in the Equalizer document. The rows still name their pending rows, because the layout is not drawn and every equalizer row stays pending until it is.
 
 First review
 ------------
@@ -22,15 +22,15 @@ First review
      - With S21 and S12 near zero, μ ≈ 1/\|S22\|. RFOUT then sees only C_M and the R_F, L_F, C_F branch. With R_F = 70 Ω and C_F = 0.4 pF, 1/\|S22\| − 1 ≈ 100 R_F (ωC_F)² = 4.4e-4, below the 1.001 row.
      - high
      - A shunt rppd of about 2 kΩ from RFOUT to VSS, which costs about 1 Ω of in-band output resistance.
-     - The sp bench prints μ and \|S22\| at 0.1 GHz at the res and cap bcs corners. The unit test test_mu_at_100_mhz_with_and_without_the_shunt checks, on the hand equalizer of the output network study, that μ is 1/\|S22\| at 0.1 GHz and that μ − 1 follows 100 (R_F (ωC_F)² + 1/R_shunt) within 10 %. The review's case gives 1.00044 without the shunt and 1.0517 with it (Output network study, Review findings).
-     - Equalizer schematic and sp bench, with the shunt drawn from the rppd array. The hand bound is built. Held by review:R1 and equalizer:spec:mu until the sp bench exists.
+     - The sp bench prints mu_0g1 and s22_0g1_db, μ and \|S22\| at 0.1 GHz, at every corner. In RUN_EQ the least μ of the band lies at 0.1 GHz at every corner and runs from MU_LEAST to MU_MOST, with the 1.98 kΩ shunt. The unit test test_mu_at_100_mhz_with_and_without_the_shunt checks the hand bound on the output network study's equalizer, and test_mu_of_a_unilateral_two_port_is_one_over_s22 checks μ = 1/\|S22\| for a two-port with S12 = 0.
+     - Covered on the schematic by RUN_EQ. Held by equalizer:spec:mu until the layout exists and the trim DAC gives the worst over codes 0 to 15.
    * - R2
      - Q1 bias cannot be built and depends on β
      - An nmos mirror cannot push current into a grounded npn diode, and 1:16 onto Nx = 8 needs half an emitter. β runs from about 220 to 1900, so a 2 kΩ to 4.5 kΩ base feed moves I_C1 from 5.3 mA (wcs, 85 °C) to 8.7 mA (bcs, −40 °C), or draws 17.5 mA at the cold bcs corners if sized at tt.
      - high
      - An Nx = 1 reference at 1:8 with 8 · R_B in its base lead, or an active loop on the core current. The reference is pushed from VCC by a cascoded sg13_lv pmos mirror.
-     - The op bench checks I_C1 within ±10 % of its design value and the supply current at 35 corners and 40 samples. I_C1 is not a row of the specification, so review:R2 carries it.
-     - Equalizer schematic, pmos mirror and op bench. Held by review:R2, brief:cell:pmos_mirror and equalizer:spec:supply_current.
+     - The op bench prints ic1_error_pct against the 11.6 mA design value and ivcc_ma at every corner and sample. In RUN_EQ the supply current is at most ICC_CORNER and ICC_SAMPLE over 40 samples, under the 16 mA row, but I_C1 runs from IC1_RANGE over the corners and from IC1_SAMPLES over the samples. The rppd reference resistor sets the corner spread and the kit's 10 % area spread of the one-emitter reference the sample spread.
+     - Equalizer schematic (Nx = 1 reference at 1:20 with 20 R_B in its base, cascoded pmos mirror) and op bench. Not met: held by review:R2, with equalizer:spec:supply_current until the layout exists.
    * - R3
      - Cascode base voltage has no authority over the slope
      - V_B2 from 1.95 V to 2.25 V changes the 12 to 8 GHz gain difference by 0.01 dB (0.002 dB/GHz) at −40, 27 and 85 °C, because C_JC is flat (mc = 0.12) and f_T moves by 1 %. The slope search would read the same at all 16 codes.
@@ -43,15 +43,15 @@ First review
      - Q1 (Nx = 8, 10 mA) shows 55 − j235 Ω at 8 GHz and 45 − j158 Ω at 12 GHz. L_B tuned at 12 GHz gives S11 = −2.4 dB at 8 GHz. Centred at 9.8 GHz it gives −4.9 dB and −4.7 dB at the band edges.
      - high
      - A double-tuned input with series L_B and a shunt L_CH that also carries the bias. The emitter count is chosen for a low input Q.
-     - The s11 row of the sp bench on the schematic at 35 corners.
-     - Inductor and its π-model, equalizer schematic and sp bench. Held by review:R4, brief:cell:inductor and equalizer:spec:s11.
+     - The s11 row of the sp bench on the schematic at 35 corners and 40 samples. In RUN_EQ S11 is at most S11_CORNER over the corners and S11_SAMPLE over the samples, with L_CH 1.37 nH, L_B 1.24 nH, C_IN 437 fF and L_E 93 pH.
+     - Covered on the schematic by RUN_EQ. Held by equalizer:spec:s11 until the layout exists.
    * - R5
      - Planted faults may not fail the rows the specification names
      - By equation (4) of the reference paper (Active Positive Sloped Equalizer for X-Band SiGe BiCMOS Phased Array Applications), C_M/4 deepens the low-band loss and raises the slope. Over 2,739 sampled filter (d) networks it never took the slope below 0.7 dB/GHz but cut S21 at 12 GHz by a median 12.9 dB. R_F∥3R_M ≤ 75 Ω, so tripling R_M failed S22 in 39 % and the slope in 13 % of them. signoff fails a fault that is not caught, so CI could never pass.
      - high
      - The rows a fault fails are found on the sized netlist before its fault entry is written. A named row that does not fail is listed as a miss with its reason, and the design is never weakened to catch it.
-     - Each patch applied to the sized schematic at 35 corners, and fault entries with the rows found. The output network study predicts, on the hand equalizer at tt, that C_M at a quarter fails s21_12g (paper form) or s22 (notch form) and never the slope, and that tripling R_M fails no row (Output network study, Review findings).
-     - Sized netlist and layout. The predictions on the hand equalizer are made. Held by review:R5, brief:fault:r_m_tripled, brief:fault:c_m_quarter and brief:fault:bypass_open. The pending text of the first two still names slope, and their entries will take the rows found instead.
+     - Each patch applied to the hand-sized schematic at 35 corners. R_M tripled fails s22 (RM_S22) and no other row, with the slope at least RM_SLOPE. C_M at a quarter fails s21_12g (CM_S21) and s22 (CM_S22), with the slope at least CM_SLOPE, as equation (4) predicts. The fault entries r_m_tripled, c_m_quarter_s21 and c_m_quarter_s22 of the equalizer's sign-off each fail their row in RUN_EQ.
+     - Equalizer schematic. The slope is a listed miss for both faults, and the rows are found again on the sized netlist. Held by review:R5 and brief:fault:bypass_open.
    * - R6
      - The detected-ratio comparison is swamped by pedestal, law and temperature
      - With detectors on 2.5 V the emitters must rest at 0.9 V or more to keep V_CE ≤ 1.6 V, outside the input range of the 1.2 V comparator. A fixed divider needs k ≈ 0.99, so each mV of error moves the threshold by 0.08 dB/GHz. The threshold moves to 0.59 dB/GHz at −40 °C, 0.79 dB/GHz at 85 °C and 0.60 dB/GHz for a tone 1 dB high. Pedestal mismatch of about 3.7 mV (σ) is ten codes of offset trim, and a trim with shorted inputs never sees it.
@@ -64,8 +64,8 @@ First review
      - A tap load of 116 fF (0.2 dB of loss) reflects \|Γ\| = 0.21 at RFOUT, two thirds of the S22 row, while the taps sat in the neighbour cell.
      - medium
      - The taps are placed inside the equalizer cell with at most 27 fF in total (\|ΔΓ\| ≤ 0.05).
-     - The sp bench with the taps at 35 corners.
-     - Equalizer layout and sp bench. Held by review:R7, brief:cell:equalizer and equalizer:spec:s22. Case S5 below adds to its test.
+     - The sp, noise, op and soa benches load TAP8 and TAP12, each behind its 37.9 fF tap capacitor, with 13.5 fF and 1 MΩ, half of the detector budget, at 35 corners. In RUN_EQ S22 is at most S22_CORNER.
+     - Covered on the schematic by RUN_EQ. Held by equalizer:spec:s22 until the layout exists, and by brief:cell:detector until the detector inputs replace the half-budget loads.
 
 Second review
 -------------
@@ -116,8 +116,8 @@ The five cases below come from a second review of the architecture and the speci
      - b = 2π · 12 GHz · 27 fF · 50 Ω = 0.102 and \|ΔΓ\| = b/√(4 + b²) = 0.051. At the worst phase 0.316 + 0.051 = 0.367, which is −8.7 dB against the −10 dB row.
      - Yes. The taps sit in the equalizer cell, but the detector transistors and their bias sit beyond TAP8 and TAP12 in the neighbour, so a bench with those ports open sees only the taps' own parasitics (heslopecells architecture, Equalizer).
      - Every equalizer bench connects the biased detector input circuits to TAP8 and TAP12, and their capacitance is counted in the 27 fF budget.
-     - not built yet
-     - review:R7, equalizer:spec:s22 until the sp bench exists, and brief:cell:detector.
+     - built
+     - Covered on the schematic by RUN_EQ with the half-budget loads. Held by equalizer:spec:s22 and brief:cell:detector.
 
 Found while writing this table
 ------------------------------
@@ -140,3 +140,29 @@ Found while writing this table
      - The comparator's trim range and step are sized against the 3σ pedestal and comparator offset over 40 samples, and offset.converged is run over the same samples.
      - still open
      - brief:cell:comparator and calibration:spec:\*.
+
+Findings of the probes
+----------------------
+
+Two findings came from the probes of the fixes on a tt test schematic (Design review of the architecture, Findings of the probes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 22 30
+
+   * - ID
+     - Finding
+     - Failing case
+     - Fix in the design
+     - Test or run
+   * - N1
+     - The noise figure is referred to the wrong temperature
+     - ngspice refers the source's noise to the circuit temperature, so a 3 dB resistive pad reads 3.00 dB at −40, 27 and 85 °C, where the standard figure at 85 °C is 3.49 dB.
+     - The noise post step reports F = 1 + (F_ngspice − 1) · T / 290 K.
+     - test_nf_of_a_resistive_pad runs a pad through ngspice's noise analysis and the post step at 85 °C and −40 °C. The noise bench in RUN_EQ reports nf_12g_db referred to 290 K at 35 corners and 40 samples.
+   * - N2
+     - A resistive input match leaves no noise margin when hot
+     - A 65 Ω resistor in series with L_CH gave NF at 12 GHz of 4.94 dB at hbt wcs and 85 °C, against the 4.5 dB row.
+     - A lossless double-tuned match with L_CH on the source side of L_B.
+     - In RUN_EQ NF at 12 GHz is at most NF_CORNER over the 35 corners and NF_SAMPLE over the 40 samples. Held by equalizer:spec:nf_12g until the layout exists.
+

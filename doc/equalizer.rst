@@ -1,0 +1,201 @@
+Equalizer
+=========
+
+The equalizer is a cascode amplifier with a double-tuned input and the filter (d) output network of the reference paper (Active Positive Sloped Equalizer for X-Band SiGe BiCMOS Phased Array Applications, Section II). Q1 is two npn13G2 devices of ten emitters each, in common emitter with L_E to ground. Q2 (ten emitters) is the common-base cascode, its base held at the code-8 trim voltage and bypassed by C_B2. The input takes a series C_IN from RFIN to node n1, a shunt L_CH from n1 to the bypassed bias node, and a series L_B from n1 to Q1's base, so the match is double-tuned and lossless but for the inductors. At the collector of Q2 (node X), L_M with R_M across it runs to VCC, and C_M couples X to RFOUT and blocks DC. At RFOUT the series branch R_F, L_F, C_F runs to ground and resonates near 5.6 GHz, under the band, so that the gain rises through the band. The shunt rppd R_SH gives RFOUT a DC path and keeps μ above 1 at low frequency (design review R1). The detector taps are two cap_cmim from RFOUT to TAP8 and TAP12.
+
+The schematic is `cells/equalizer.spice`. Every element is a kit device or a size that a primitive of the library draws: inductors are inductor2 sets of the primitives catalogue, simulated with the project's model `models/inductor2.spice`, capacitors are m units of cap_cmim (a cmim array of m units), and resistors are m parallel rppd segments. No ideal element is in the cell. The sizes are `.param` lines at the top of the file, which the sizing study will rewrite.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - RFIN
+     - input
+     - 50 Ω RF input, DC-blocked by C_IN
+   * - RFOUT
+     - output
+     - 50 Ω RF output, DC-blocked by C_M, 2 kΩ to VSS
+   * - TAP8, TAP12
+     - output
+     - detector taps, 37.9 fF each from RFOUT
+   * - VCC
+     - supply
+     - 2.5 V
+   * - VSS
+     - ground
+     - ground and substrate
+
+TRIM[3:0] comes with the trim DAC. Until then an rppd divider from VCC holds Q2's base at the code-8 voltage.
+
+Elements
+--------
+
+Inductor figures are the model's at 10 GHz and 27 °C (`python -m heslopecells.models.inductor --print`), resistor and capacitor values are the primitives' typical design values (`rppd_array.segment_ohm`, `cmim_array.unit_ff`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Nets
+     - Device and size
+     - Value
+   * - C_IN
+     - RFIN, n1
+     - cap_cmim 12.02 x 12.02 um, m = 2
+     - 437 fF
+   * - L_CH
+     - n1, byp
+     - inductor2 w 6, s 2.1, d 140 um, 2 turns
+     - 1.372 nH, Q 12.5, resonance 32.8 GHz
+   * - C_BYP
+     - byp, VSS
+     - cap_cmim 22.31 x 22.31 um, m = 4
+     - 3.00 pF
+   * - R_B
+     - byp, bias
+     - rppd 1 x 3.6 um
+     - 1.00 kΩ
+   * - L_B
+     - n1, Q1 base
+     - inductor2 w 6, s 2.1, d 130 um, 2 turns
+     - 1.240 nH, Q 12.6, resonance 35.3 GHz
+   * - Q1
+     - c1, b1, e1
+     - two npn13G2, Nx = 10 each
+     -
+   * - L_E
+     - e1, VSS
+     - inductor2 w 6, s 2.1, d 40 um, 1 turn
+     - 93.4 pH, Q 7.4
+   * - Q2
+     - X, b2, c1
+     - npn13G2, Nx = 10
+     -
+   * - R_B2A, R_B2B
+     - VCC, b2, VSS
+     - rppd 1 x 4.29 um and 1 x 25.27 um
+     - 1.18 kΩ and 6.60 kΩ (2.12 V unloaded)
+   * - C_B2
+     - b2, VSS
+     - cap_cmim 22.31 x 22.31 um, m = 4
+     - 3.00 pF
+   * - varactor bank
+     - X (drain, source), b2 (gate), VCC (well)
+     - sg13_lv_pmos w 20, l 0.13 um, 10 fingers, m = 10, rfmode = 1
+     - 28 to 39 fF a unit
+   * - L_M
+     - X, VCC
+     - inductor2 w 6, s 2.1, d 124 um, 1 turn
+     - 0.320 nH, Q 10.5
+   * - R_M
+     - X, VCC
+     - rppd 2 x 1 um, m = 2
+     - 82.3 Ω
+   * - C_M
+     - X, RFOUT
+     - cap_cmim 8.19 x 8.19 um, m = 2
+     - 204 fF
+   * - R_F
+     - RFOUT, nf
+     - rppd 4 x 0.5 um, m = 2
+     - 25.0 Ω
+   * - L_F
+     - nf, nfc
+     - inductor2 w 6, s 2.1, d 130 um, 2 turns
+     - 1.240 nH, Q 12.6
+   * - C_F
+     - nfc, VSS
+     - cap_cmim 14.84 x 14.84 um, m = 2
+     - 665 fF
+   * - R_SH
+     - RFOUT, VSS
+     - rppd 1 x 7.4 um
+     - 1.98 kΩ
+   * - C_T8, C_T12
+     - RFOUT, TAP8 and TAP12
+     - cap_cmim 3.5 x 3.5 um, m = 2
+     - 37.9 fF
+   * - Q_REF
+     - bias, bref
+     - npn13G2, Nx = 1, collector on the bias node
+     -
+   * - R_BREF
+     - bias, bref
+     - rppd 0.5 x 38.65 um
+     - 20.0 kΩ (20 R_B)
+   * - R_DROP
+     - out1, bias
+     - rppd 1 x 1.66 um
+     - 499 Ω
+   * - bias mirror
+     - VCC, in, vb, out1
+     - sg13_lv_pmos w 40, l 0.5 um, 8 fingers: 1 unit and 4 units, each cascoded
+     - 1:4
+   * - R_CAS
+     - in, vb
+     - rppd 1 x 10.18 um
+     - 2.70 kΩ
+   * - R_REF
+     - vb, VSS
+     - rppd 1 x 39.6 um
+     - 10.3 kΩ
+   * - C_VCC
+     - VCC, VSS
+     - cap_cmim 22.31 x 22.31 um, m = 4
+     - 3.00 pF
+
+Bias
+----
+
+R_REF sets the mirror's input current, about 145 µA, and the cascoded pmos mirror pushes four times that into Q_REF. R_CAS between the mirror's input and its cascode gate holds the cascode 0.39 V below the input, as the mirror primitive's row assumes, and R_DROP lifts the output cascode's drain so that its V_DS stays under the sg13_lv rating. Q_REF has one emitter against Q1's twenty, so I_C1 is twenty times the reference current, 11.6 mA by design. Q1's base current flows through R_B, and Q_REF's through R_BREF = 20 R_B, so the two drops are equal and cancel at any β. C_BYP returns L_CH to ground at RF, with R_B and the reference behind it.
+
+Sizing
+------
+
+The output network started from the notch form of the output network study (Output network study). The input and the output were then sized apart, because the cascode isolates them. The simulated two-port of the core (the input network and the cascode with the varactor bank, port 2 at X) at all 35 corners was cascaded in Python with the π-models of the inductor sets and the ideal values of the capacitors and resistors, scaled by the res and cap corners. A Nelder-Mead search maximised the worst normalised margin of the s11, s21_12g, slope, s22 and mu rows over the 35 corners, first for C_IN with L_CH and L_B (inductor d as a continuous size, rounded to whole um), then for R_M, C_M, R_F and C_F at a few choices of L_M and L_F. The cascade agreed with the full netlist within 0.05 dB of S21 at 8 and 12 GHz at tt. The search scripts were scratch work and are not in the repository, so these sizes are a hand sizing, and the Optuna study replaces them.
+
+Operating point
+---------------
+
+From the op bench at tt, 27 °C, code 8 (`signoff sim signoff/equalizer.toml op --corner tt`, RUN_OP).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - supply current
+     - 12.41 mA
+   * - I_C1
+     - 11.34 mA (−2.2 % against 11.6 mA)
+   * - V_CE of Q1
+     - 1.219 V
+   * - V_CE of Q2
+     - 1.266 V
+   * - V_BE of Q1
+     - 0.846 V
+   * - V_B2
+     - 2.101 V
+   * - bias node
+     - 0.867 V
+
+By hand the supply current is I_C1 (1 + 1/β), plus five mirror units of 145 µA, plus the divider's 2.5 V / 7.78 kΩ = 0.32 mA, which is 11.34 + 0.05 + 0.73 + 0.32 = 12.44 mA against the 12.41 mA simulated.
+
+Results
+-------
+
+RESULTS
+
+Planted faults
+--------------
+
+Each fault is a patch to one `.param` line, applied by signoff to a copy of the project, with the rows run at the 35 corners.
+
+FAULTS
+
+Open items
+----------
+
+The layout is not drawn, so every row is met on the schematic only and stays in `signoff/pending`. The trim DAC, and with it the worst of vce, lv_voltage and mu over codes 0 to 15 (design review S1), the trim span and the P1dB bench come with the next part. I_C1 runs outside ±10 % of its design value (design review R2): the rppd reference resistor moves it with the res corner, and the kit draws each npn13G2's area with a 10 % spread, so the one-emitter reference moves it from sample to sample. An active loop that senses the core current, or a larger reference, is the remedy the sizing study can weigh against supply current.

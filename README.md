@@ -1,6 +1,6 @@
 # heslopecells
 
-heslopecells is a Python library of IHP SG13G2 layout primitives and the blocks built from them. Every primitive is a function of its sizes that returns a klayout.db cell drawn from the kit's SG13_dev PCells and the project's own wiring, with its ports labelled on metal in the top cell, and that writes the matching SPICE schematic from the same sizes. Its first block will be an X-band (8 to 12 GHz) positive-slope gain equalizer with a calibration neighbour that sets its slope trim.
+heslopecells is a Python library of IHP SG13G2 layout primitives and the blocks built from them. Every primitive is a function of its sizes that returns a klayout.db cell drawn from the kit's SG13_dev PCells and the project's own wiring, with its ports labelled on metal in the top cell, and that writes the matching SPICE schematic from the same sizes. Its first block is an X-band (8 to 12 GHz) positive-slope gain equalizer, whose calibration neighbour, still to come, sets its slope trim.
 
 ## Primitives
 
@@ -15,6 +15,19 @@ heslopecells is a Python library of IHP SG13G2 layout primitives and the blocks 
 | inductor | `heslopecells/primitives/inductor.py` | the kit's inductor2 (octagonal TopMetal2 spiral, TopMetal1 leads and underpass) with its pins labelled, in a substrate ring; simulated with the project's own model, `models/inductor2.spice` | LA, LB, VSS |
 
 The rings hold no device, so they are signed off inside the other primitives. The sizes that are signed off are listed in the catalogue, `heslopecells/primitives/catalogue.py`, which the build and the benches' post steps both read.
+
+## Equalizer
+
+The equalizer's schematic is `cells/equalizer.spice`, a flat subcircuit of kit devices at sizes the primitives draw, with its sizes as `.param` lines at the top. Its design, elements, operating point and results are in the Equalizer document. `python -m heslopecells.drawable cells/equalizer.spice` checks that every element is a kit device at a drawable size and that no ideal element is left.
+
+| Bench | Deck | Post step or command | Figures |
+|---|---|---|---|
+| sp | `benches/sp.sp` | `heslopecells/sim/sparameters.py` | s21_12g_db, slope_db_per_ghz, s11_max_db, s22_max_db, mu_min, and mu and \|S22\| at 0.1 GHz |
+| noise | `benches/noise.sp` | `heslopecells/sim/noise.py` | nf_8g_db, nf_10g_db, nf_12g_db, referred to 290 K |
+| op | `benches/op.sp` | | ivcc_ma, ic1_ma, ic1_error_pct and the operating point |
+| soa | | `heslopecells/sim/soa.py` | vce_max_v and lv_max_v over every device the netlist holds |
+
+Every bench loads TAP8 and TAP12 with half of the 27 fF detector budget each. The planted faults of the equalizer are patches in `tests/faults/`.
 
 ## Studies
 
@@ -44,4 +57,4 @@ The machine must have ngspice, KLayout, Magic, Netgen, Python 3.11 with its venv
 
 `signoff` is a tool that the project needs and does not contain. It judges the built layouts, schematics and benches against `signoff/*.toml`, and the last line of its output is the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `.ci/run` prints at the end of every run. No release is cut while that list holds a row.
 
-The specification's limits are the locked files `signoff/equalizer.limits.toml` and `signoff/calibration.limits.toml`, which the project never edits. `signoff/primitives.toml` signs off the primitives with rows of the project's own.
+The specification's limits are the locked files `signoff/equalizer.limits.toml` and `signoff/calibration.limits.toml`, which the project never edits. `signoff/primitives.toml` signs off the primitives with rows of the project's own, and `signoff/equalizer.toml` judges the equalizer against its specification, on the schematic until the layout exists.
