@@ -159,7 +159,7 @@ The output network started from the notch form of the output network study (Outp
 Operating point
 ---------------
 
-From the op bench at tt, 27 °C, code 8 (`signoff sim signoff/equalizer.toml op --corner tt`, RUN_OP).
+From the op bench at tt, 27 °C, code 8 in the equalizer sign-off run of commit 90255d2 (`signoff run signoff/equalizer.toml`).
 
 .. list-table::
    :header-rows: 1
@@ -186,14 +186,108 @@ By hand the supply current is I_C1 (1 + 1/β), plus five mirror units of 145 µA
 Results
 -------
 
-RESULTS
+Every row of the specification is judged by `signoff run signoff/equalizer.toml` on the schematic, at the 35 corners (tt at 27 °C, tt at −40 and 85 °C, and every combination of the MOSlv, res, cap and hbt extremes at −40 and 85 °C) and over 40 mismatch samples at tt. The table gives the worst value of each binding row, where it falls and its margin, in the run of commit 90255d2. The layout is not drawn, so signoff counts every row as open, met on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst at 35 corners
+     - Where
+     - Margin
+     - Worst over 40 samples
+     - Margin
+   * - s21_12g
+     - at least 8 dB
+     - 9.95 dB
+     - ff_bbw_85
+     - 1.95 dB
+     - 12.25 dB
+     - 4.25 dB
+   * - slope
+     - at least 0.7 dB/GHz
+     - 1.277 dB/GHz
+     - ff_bww_85
+     - 0.577 dB/GHz
+     - 1.648 dB/GHz
+     - 0.948 dB/GHz
+   * - s11
+     - at most −10 dB
+     - −12.52 dB
+     - ss_bwb_m40
+     - 2.52 dB
+     - −15.28 dB
+     - 5.28 dB
+   * - s22
+     - at most −10 dB
+     - −11.88 dB
+     - ss_wwb_m40
+     - 1.88 dB
+     - −13.31 dB
+     - 3.31 dB
+   * - nf_12g
+     - at most 4.5 dB
+     - 2.60 dB
+     - ff_bww_85
+     - 1.90 dB
+     - 1.69 dB
+     - 2.81 dB
+   * - mu
+     - at least 1.001
+     - 1.048
+     - ss_wbw_85
+     - 0.047
+     - 1.052
+     - 0.051
+   * - supply_current
+     - at most 16 mA
+     - 14.47 mA
+     - ff_bwb_m40
+     - 1.53 mA
+     - 14.45 mA
+     - 1.55 mA
+   * - vce
+     - at most 1.6 V
+     - 1.343 V
+     - ff_bww_m40
+     - 0.257 V
+     -
+     -
+   * - lv_voltage
+     - at most 1.32 V
+     - 1.072 V
+     - ss_wwb_85
+     - 0.248 V
+     -
+     -
+
+The slope runs from 1.28 to 2.10 dB/GHz over the corners and S21 at 12 GHz from 9.95 to 14.85 dB, both highest at the hbt bcs corners at −40 °C. μ is least at 0.1 GHz at every corner, from 1.048 to 1.059, where the 1.98 kΩ shunt sets it (design review R1). NF at 12 GHz runs from 0.97 dB (−40 °C) to 2.60 dB (85 °C), referred to 290 K. The largest V_CE is Q2's and the largest sg13_lv voltage is the drain to source of the bias mirror's output cascode. vce, lv_voltage and mu are judged at code 8 until the trim DAC exists.
+
+The op bench also prints I_C1 against its 11.6 mA design value. It runs from −16.3 % (ss_www_85) to +14.3 % (ff_bwb_m40) over the corners and from −26.6 % to +15.4 % over the samples, with a sigma of 6.9 %, so design review R2 (±10 %) is not met.
 
 Planted faults
 --------------
 
 Each fault is a patch to one `.param` line, applied by signoff to a copy of the project, with the rows run at the 35 corners.
 
-FAULTS
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Rows it fails
+     - Rows it does not fail
+   * - R_M tripled
+     - `tests/faults/r_m_tripled.patch`, R_M 82.3 Ω to 246.9 Ω
+     - s22 (−9.23 dB at ss_wwb_m40)
+     - slope (least 1.607 dB/GHz, higher than without the fault), s21_12g and every other row
+   * - C_M at a quarter
+     - `tests/faults/c_m_quarter.patch`, C_M 204 fF to 51 fF
+     - s21_12g (−0.96 dB at ss_bbw_85), s22 (−4.60 dB at ss_bwb_m40), s21_12g_mc and s22_mc
+     - slope (least 2.341 dB/GHz), nf_12g (4.32 dB) and every other row
+
+Both faults raise the slope, as equation (4) of the output network study predicts for C_M, so neither fails the slope row that the architecture names for them. That miss is listed under review:R5 in `signoff/pending`. The rows above come from runs of every row on each patched schematic at commit e3feca9, whose netlist values are those of commit 90255d2, and the fault entries of `signoff/equalizer.toml` (one per row) are caught in the run of commit 90255d2.
 
 Open items
 ----------
