@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the first review of the architecture (Design review of the architecture) to its failing case, the fix taken into the design and the bench that covers it. The first review was made by reading the architecture (heslopecells architecture), by hand calculation and by small ngspice runs of single npn13G2 devices, as its introduction states. Findings R5 and R6 also quote a sampled study of filter (d) networks and one five-HBT transient. The equalizer schematic and its sp, noise, op and soa benches now exist, and the equalizer sign-off run of commit 90255d2 (`signoff run signoff/equalizer.toml`, 35 corners and 40 samples at tt, on the schematic) covers R1, R2, R4, R5, R7, S5, N1 and N2 as each row says. Its figures are in the Equalizer document. The rows still name their pending rows, because the layout is not drawn and every equalizer row stays pending until it is.
+This table follows each finding of the first review of the architecture (Design review of the architecture) to its failing case, the fix taken into the design and the bench that covers it. The first review was made by reading the architecture (heslopecells architecture), by hand calculation and by small ngspice runs of single npn13G2 devices, as its introduction states. Findings R5 and R6 also quote a sampled study of filter (d) networks and one five-HBT transient. The equalizer schematic and its sp, noise, op and soa benches now exist, and the equalizer sign-off run of commit 57f1159 (`signoff run signoff/equalizer.toml`, 35 corners and 40 samples at tt, on the schematic) covers R1, R2, R4, R5, R7, S5, N1 and N2 as each row says. Its figures are in the Equalizer document. The rows still name their pending rows, because the layout is not drawn and every equalizer row stays pending until it is.
 
 First review
 ------------
@@ -22,14 +22,14 @@ First review
      - With S21 and S12 near zero, μ ≈ 1/\|S22\|. RFOUT then sees only C_M and the R_F, L_F, C_F branch. With R_F = 70 Ω and C_F = 0.4 pF, 1/\|S22\| − 1 ≈ 100 R_F (ωC_F)² = 4.4e-4, below the 1.001 row.
      - high
      - A shunt rppd of about 2 kΩ from RFOUT to VSS, which costs about 1 Ω of in-band output resistance.
-     - The sp bench prints mu_0g1 and s22_0g1_db, μ and \|S22\| at 0.1 GHz, at every corner. In the run of commit 90255d2 the least μ of the band lies at 0.1 GHz at every corner and runs from 1.048 (ss_wbw_85) to 1.059, with the 1.98 kΩ shunt. The unit test test_mu_at_100_mhz_with_and_without_the_shunt checks the hand bound on the output network study's equalizer, and test_mu_of_a_unilateral_two_port_is_one_over_s22 checks μ = 1/\|S22\| for a two-port with S12 = 0.
-     - Covered on the schematic by the equalizer sign-off run of commit 90255d2. Held by equalizer:spec:mu until the layout exists and the trim DAC gives the worst over codes 0 to 15.
+     - The sp bench prints mu_0g1 and s22_0g1_db, μ and \|S22\| at 0.1 GHz, at every corner. In the run of commit 57f1159 the least μ of the band lies at 0.1 GHz at every corner and runs from 1.048 (ss_wbw_85) to 1.059, with the 1.98 kΩ shunt. The unit test test_mu_at_100_mhz_with_and_without_the_shunt checks the hand bound on the output network study's equalizer, and test_mu_of_a_unilateral_two_port_is_one_over_s22 checks μ = 1/\|S22\| for a two-port with S12 = 0.
+     - Covered on the schematic by the equalizer sign-off run of commit 57f1159. Held by equalizer:spec:mu until the layout exists and the trim DAC gives the worst over codes 0 to 15.
    * - R2
      - Q1 bias cannot be built and depends on β
      - An nmos mirror cannot push current into a grounded npn diode, and 1:16 onto Nx = 8 needs half an emitter. β runs from about 220 to 1900, so a 2 kΩ to 4.5 kΩ base feed moves I_C1 from 5.3 mA (wcs, 85 °C) to 8.7 mA (bcs, −40 °C), or draws 17.5 mA at the cold bcs corners if sized at tt.
      - high
      - An Nx = 1 reference at 1:8 with 8 · R_B in its base lead, or an active loop on the core current. The reference is pushed from VCC by a cascoded sg13_lv pmos mirror.
-     - The op bench prints ic1_error_pct against the 11.6 mA design value and ivcc_ma at every corner and sample. In the run of commit 90255d2 the supply current is at most 14.47 mA (ff_bwb_m40) and 14.45 mA over 40 samples, under the 16 mA row, but I_C1 runs from −16.3 % (ss_www_85) to +14.3 % (ff_bwb_m40) over the corners and from −26.6 % to +15.4 % (σ 6.9 %) over the samples. The rppd reference resistor sets the corner spread and the kit's 10 % area spread of the one-emitter reference the sample spread.
+     - The op bench prints ic1_error_pct against the 11.6 mA design value and ivcc_ma at every corner and sample. In the run of commit 57f1159 the supply current is at most 14.47 mA (ff_bwb_m40) and 14.45 mA over 40 samples, under the 16 mA row, but I_C1 runs from −16.3 % (ss_www_85) to +14.3 % (ff_bwb_m40) over the corners and from −26.6 % to +15.4 % (σ 6.9 %) over the samples. The rppd reference resistor sets the corner spread and the kit's 10 % area spread of the one-emitter reference the sample spread.
      - Equalizer schematic (Nx = 1 reference at 1:20 with 20 R_B in its base, cascoded pmos mirror) and op bench. Not met: held by review:R2, with equalizer:spec:supply_current until the layout exists.
    * - R3
      - Cascode base voltage has no authority over the slope
@@ -43,14 +43,14 @@ First review
      - Q1 (Nx = 8, 10 mA) shows 55 − j235 Ω at 8 GHz and 45 − j158 Ω at 12 GHz. L_B tuned at 12 GHz gives S11 = −2.4 dB at 8 GHz. Centred at 9.8 GHz it gives −4.9 dB and −4.7 dB at the band edges.
      - high
      - A double-tuned input with series L_B and a shunt L_CH that also carries the bias. The emitter count is chosen for a low input Q.
-     - The s11 row of the sp bench on the schematic at 35 corners and 40 samples. In the run of commit 90255d2 S11 is at most −12.52 dB (ss_bwb_m40) over the corners and −15.28 dB over the samples, with L_CH 1.37 nH, L_B 1.24 nH, C_IN 437 fF and L_E 93 pH.
-     - Covered on the schematic by the equalizer sign-off run of commit 90255d2. Held by equalizer:spec:s11 until the layout exists.
+     - The s11 row of the sp bench on the schematic at 35 corners and 40 samples. In the run of commit 57f1159 S11 is at most −12.52 dB (ss_bwb_m40) over the corners and −15.28 dB over the samples, with L_CH 1.37 nH, L_B 1.24 nH, C_IN 437 fF and L_E 93 pH.
+     - Covered on the schematic by the equalizer sign-off run of commit 57f1159. Held by equalizer:spec:s11 until the layout exists.
    * - R5
      - Planted faults may not fail the rows the specification names
      - By equation (4) of the reference paper (Active Positive Sloped Equalizer for X-Band SiGe BiCMOS Phased Array Applications), C_M/4 deepens the low-band loss and raises the slope. Over 2,739 sampled filter (d) networks it never took the slope below 0.7 dB/GHz but cut S21 at 12 GHz by a median 12.9 dB. R_F∥3R_M ≤ 75 Ω, so tripling R_M failed S22 in 39 % and the slope in 13 % of them. signoff fails a fault that is not caught, so CI could never pass.
      - high
      - The rows a fault fails are found on the sized netlist before its fault entry is written. A named row that does not fail is listed as a miss with its reason, and the design is never weakened to catch it.
-     - Each patch applied to the hand-sized schematic at 35 corners. R_M tripled fails s22 (−9.23 dB at ss_wwb_m40) and no other row, with the slope at least 1.61 dB/GHz. C_M at a quarter fails s21_12g (−0.96 dB at ss_bbw_85), s22 (−4.60 dB at ss_bwb_m40) and their two mismatch rows, with the slope at least 2.34 dB/GHz, as equation (4) predicts. The fault entries r_m_tripled, c_m_quarter_s21, c_m_quarter_s22, c_m_quarter_s21_mc and c_m_quarter_s22_mc of the equalizer's sign-off each fail their row.
+     - Each patch applied to the hand-sized schematic at 35 corners, with every row run on the patched schematic at commit e3feca9, whose netlist values are those of commit 57f1159. R_M tripled fails s22 (−9.23 dB at ss_wwb_m40) and no other row, with the slope at least 1.61 dB/GHz. C_M at a quarter fails s21_12g (−0.96 dB at ss_bbw_85), s22 (−4.60 dB at ss_bwb_m40) and their two mismatch rows, with the slope at least 2.34 dB/GHz, as equation (4) predicts. The fault entries r_m_tripled, c_m_quarter_s21, c_m_quarter_s22, c_m_quarter_s21_mc and c_m_quarter_s22_mc of the equalizer's sign-off each fail their row.
      - Equalizer schematic. The slope is a listed miss for both faults, and the rows are found again on the sized netlist. Held by review:R5 and brief:fault:bypass_open.
    * - R6
      - The detected-ratio comparison is swamped by pedestal, law and temperature
@@ -64,8 +64,8 @@ First review
      - A tap load of 116 fF (0.2 dB of loss) reflects \|Γ\| = 0.21 at RFOUT, two thirds of the S22 row, while the taps sat in the neighbour cell.
      - medium
      - The taps are placed inside the equalizer cell with at most 27 fF in total (\|ΔΓ\| ≤ 0.05).
-     - The sp, noise, op and soa benches load TAP8 and TAP12, each behind its 37.9 fF tap capacitor, with 13.5 fF and 1 MΩ, half of the detector budget, at 35 corners. In the run of commit 90255d2 S22 is at most −11.88 dB (ss_wwb_m40).
-     - Covered on the schematic by the equalizer sign-off run of commit 90255d2. Held by equalizer:spec:s22 until the layout exists, and by brief:cell:detector until the detector inputs replace the half-budget loads.
+     - The sp, noise, op and soa benches load TAP8 and TAP12, each behind its 37.9 fF tap capacitor, with 13.5 fF and 1 MΩ, half of the detector budget, at 35 corners. In the run of commit 57f1159 S22 is at most −11.88 dB (ss_wwb_m40).
+     - Covered on the schematic by the equalizer sign-off run of commit 57f1159. Held by equalizer:spec:s22 until the layout exists, and by brief:cell:detector until the detector inputs replace the half-budget loads.
 
 Second review
 -------------
@@ -117,7 +117,7 @@ The five cases below come from a second review of the architecture and the speci
      - Yes. The taps sit in the equalizer cell, but the detector transistors and their bias sit beyond TAP8 and TAP12 in the neighbour, so a bench with those ports open sees only the taps' own parasitics (heslopecells architecture, Equalizer).
      - Every equalizer bench connects the biased detector input circuits to TAP8 and TAP12, and their capacitance is counted in the 27 fF budget.
      - built
-     - Covered on the schematic by the equalizer sign-off run of commit 90255d2 with the half-budget loads. Held by equalizer:spec:s22 and brief:cell:detector.
+     - Covered on the schematic by the equalizer sign-off run of commit 57f1159 with the half-budget loads. Held by equalizer:spec:s22 and brief:cell:detector.
 
 Found while writing this table
 ------------------------------
@@ -159,10 +159,10 @@ Two findings came from the probes of the fixes on a tt test schematic (Design re
      - The noise figure is referred to the wrong temperature
      - ngspice refers the source's noise to the circuit temperature, so a 3 dB resistive pad reads 3.00 dB at −40, 27 and 85 °C, where the standard figure at 85 °C is 3.49 dB.
      - The noise post step reports F = 1 + (F_ngspice − 1) · T / 290 K.
-     - test_nf_of_a_resistive_pad runs a pad through ngspice's noise analysis and the post step at 85 °C and −40 °C. The noise bench in the run of commit 90255d2 reports nf_12g_db referred to 290 K at 35 corners and 40 samples.
+     - test_nf_of_a_resistive_pad runs a pad through ngspice's noise analysis and the post step at 85 °C and −40 °C. The noise bench in the run of commit 57f1159 reports nf_12g_db referred to 290 K at 35 corners and 40 samples.
    * - N2
      - A resistive input match leaves no noise margin when hot
      - A 65 Ω resistor in series with L_CH gave NF at 12 GHz of 4.94 dB at hbt wcs and 85 °C, against the 4.5 dB row.
      - A lossless double-tuned match with L_CH on the source side of L_B.
-     - In the run of commit 90255d2 NF at 12 GHz is at most 2.60 dB (ff_bww_85, an 85 °C corner) over the 35 corners and 1.69 dB over the 40 samples. Held by equalizer:spec:nf_12g until the layout exists.
+     - In the run of commit 57f1159 NF at 12 GHz is at most 2.60 dB (ff_bww_85, an 85 °C corner) over the 35 corners and 1.69 dB over the 40 samples. Held by equalizer:spec:nf_12g until the layout exists.
 

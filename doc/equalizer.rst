@@ -159,7 +159,7 @@ The output network started from the notch form of the output network study (Outp
 Operating point
 ---------------
 
-From the op bench at tt, 27 °C, code 8 in the equalizer sign-off run of commit 90255d2 (`signoff run signoff/equalizer.toml`).
+From the op bench at tt, 27 °C, code 8 in the equalizer sign-off run of commit 57f1159 (`signoff run signoff/equalizer.toml`).
 
 .. list-table::
    :header-rows: 1
@@ -181,12 +181,12 @@ From the op bench at tt, 27 °C, code 8 in the equalizer sign-off run of commit 
    * - bias node
      - 0.867 V
 
-By hand the supply current is I_C1 (1 + 1/β), plus five mirror units of 145 µA, plus the divider's 2.5 V / 7.78 kΩ = 0.32 mA, which is 11.34 + 0.05 + 0.73 + 0.32 = 12.44 mA against the 12.41 mA simulated.
+By hand, the supply current is Q2's collector current (I_C1 less Q2's base current, 11.34 − 0.02 mA), plus five mirror units at their 145 µA design value (0.73 mA), plus the top of the divider, (2.5 − 2.10) V / 1.18 kΩ = 0.34 mA. That is 12.39 mA against the 12.41 mA simulated.
 
 Results
 -------
 
-Every row of the specification is judged by `signoff run signoff/equalizer.toml` on the schematic, at the 35 corners (tt at 27 °C, tt at −40 and 85 °C, and every combination of the MOSlv, res, cap and hbt extremes at −40 and 85 °C) and over 40 mismatch samples at tt. The table gives the worst value of each binding row, where it falls and its margin, in the run of commit 90255d2. The layout is not drawn, so signoff counts every row as open, met on the schematic.
+Every row of the specification is judged by `signoff run signoff/equalizer.toml` on the schematic, at the 35 corners (tt at 27 °C, tt at −40 and 85 °C, and every combination of the MOSlv, res, cap and hbt extremes at −40 and 85 °C) and over 40 mismatch samples at tt. The table gives the worst value of each binding row, where it falls and its margin, in the run of commit 57f1159. The layout is not drawn, so signoff counts every row as open, met on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -287,7 +287,7 @@ Each fault is a patch to one `.param` line, applied by signoff to a copy of the 
      - s21_12g (−0.96 dB at ss_bbw_85), s22 (−4.60 dB at ss_bwb_m40), s21_12g_mc and s22_mc
      - slope (least 2.341 dB/GHz), nf_12g (4.32 dB) and every other row
 
-Both faults raise the slope, as equation (4) of the output network study predicts for C_M, so neither fails the slope row that the architecture names for them. That miss is listed under review:R5 in `signoff/pending`. The rows above come from runs of every row on each patched schematic at commit e3feca9, whose netlist values are those of commit 90255d2, and the fault entries of `signoff/equalizer.toml` (one per row) are caught in the run of commit 90255d2.
+Both faults raise the slope, as equation (4) of the output network study predicts for C_M, so neither fails the slope row that the architecture names for them. That miss is listed under review:R5 in `signoff/pending`. The rows above come from runs of every row on each patched schematic at commit e3feca9, whose netlist values are those of commit 57f1159, and the fault entries of `signoff/equalizer.toml` (one per row) are caught in the run of commit 57f1159.
 
 Open items
 ----------
