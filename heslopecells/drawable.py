@@ -6,6 +6,8 @@ from pathlib import Path
 
 from . import kit
 from .primitives import catalogue, cmim_array, inductor, rppd_array
+from .sim.figures import FigureError
+from .sim.soa import cards
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.I)
@@ -30,22 +32,6 @@ def number(word, params):
     if not match:
         raise NetlistError(f"{word!r} is no number")
     return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
-
-
-def cards(text):
-    """Lines in lower case with continuations joined and comments dropped."""
-    found = []
-    for raw in text.lower().splitlines():
-        line = raw.split(";")[0].split(" $")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not found:
-                raise NetlistError("the netlist opens with a continuation line")
-            found[-1] += " " + line[1:]
-        else:
-            found.append(line)
-    return found
 
 
 def parameters(lines):
@@ -104,7 +90,10 @@ def device_problem(model, sizes):
 
 def problems(text):
     """Every element of every .subckt that is ideal, unknown or at a size no primitive draws."""
-    lines = cards(text)
+    try:
+        lines = cards(text)
+    except FigureError as error:
+        raise NetlistError(str(error)) from None
     params = parameters(lines)
     found, inside, cells = [], None, 0
     for line in lines:
@@ -145,7 +134,7 @@ def main(argv=None):
     for path in args.netlists:
         try:
             found = problems(Path(path).read_text())
-        except (OSError, NetlistError, kit.KitError) as error:
+        except (OSError, ValueError, kit.KitError) as error:
             print(f"error: {path}: {error}", file=sys.stderr)
             status = 1
             continue

@@ -62,3 +62,4 @@ def test_the_command_fails_on_a_garbled_file(tmp_path, capsys):
     assert drawable.main([str(path)]) == 1
     assert drawable.main([str(tmp_path / "missing.spice")]) == 1
     assert drawable.main([str(ROOT / "tests" / "cases" / "garbled_text.bin")]) == 1
+    assert drawable.main([str(ROOT / "tests" / "cases" / "truncated_stream.bin")]) == 1

@@ -248,7 +248,9 @@ def test_soa_command_on_a_tiny_cell(tmp_path):
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     assert found["vce_max_v"] == [pytest.approx(1.25, abs=1e-3)]
-    assert found["lv_max_v"] == [pytest.approx(2.0, abs=1e-3)]
+    # the command ties TAP8 to ground through 1 Mohm, in parallel with its 10 kohm
+    low = 1 / (1 / 10e3 + 1 / 1e6)
+    assert found["lv_max_v"] == [pytest.approx(2.5 * 40e3 / (40e3 + low), abs=1e-3)]
     assert "* vce_max: xa.xq1 V_CE" in done.stdout and "* lv_max: xp " in done.stdout
     assert "cap_cmim 1, inductor2 1, rppd 1" in done.stdout
 

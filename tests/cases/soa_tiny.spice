@@ -1,5 +1,6 @@
 * soa test cell: every device voltage is set by resistor dividers, with no current through the devices
-* xa.xq1 has V_CE = 1.25 V, the largest; xp has |V_DS| = |V_GD| = 2 V, the largest lv voltage
+* xa.xq1 has V_CE = 1.25 V, the largest; xp has |V_DS| = |V_GD| = 2 V, the largest lv voltage,
+* or 2.004 V with the 1 Mohm that the soa command ties TAP8 to ground with
 
 .subckt soa_half TOP VSS
 R1 TOP mid 10k
