@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import kit
-from .primitives import catalogue, cmim_array, inductor, rppd_array
+from .primitives import catalogue, cmim_array, hbt_pair, inductor, rppd_array
 from .sim.figures import FigureError
 from .sim.soa import cards
 
@@ -13,7 +13,6 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.I)
 PARAMETER = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
 ACTIVE = {"npn13g2", "sg13_lv_pmos", "sg13_lv_nmos"}
-NX_RANGE = (1, 10)
 
 
 class NetlistError(ValueError):
@@ -79,9 +78,10 @@ def device_problem(model, sizes):
             return f"rppd: {error}"
         return None
     if model == "npn13g2":
-        nx = sizes.get("nx", 1)
-        if nx != int(nx) or not NX_RANGE[0] <= nx <= NX_RANGE[1]:
-            return f"npn13G2 Nx = {nx:g} is outside {NX_RANGE[0]} to {NX_RANGE[1]}"
+        try:
+            hbt_pair._check(sizes.get("nx", 1))
+        except ValueError as error:
+            return f"npn13G2: {error}"
         return None
     if model in ACTIVE:
         return None

@@ -40,7 +40,7 @@ def test_drawable_sizes_pass(line):
     ("XC1 A B cap_cmim w=75.01u l=75u m=2", "outside the kit's cmim range"),
     ("XR1 A B VSS rppd w=0.49u l=0.5u", "under the kit's minimum"),
     ("XR1 A B VSS rppd w=1u l=1u m=1.5", "no whole count"),
-    ("XQ1 A B VSS VSS npn13G2 Nx=11", "outside 1 to 10"),
+    ("XQ1 A B VSS VSS npn13G2 Nx=11", "outside the kit's npn13G2 range"),
     ("XL1 A B VSS inductor2 w=6u s=2.1u d=81u nr_r=1", "no signed-off set"),
     ("XM1 A B A VSS sg13_hv_pmos w=1u l=0.45u", "no kit device"),
     ("XC1 A B cap_cmim w={width} l=5u m=2", "names no .param"),
