@@ -5,8 +5,14 @@ equalizer noise figure
 Vsupply vcc 0 {vdd}
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
-Xdut rfin rfout tap8 tap12 vcc 0 equalizer
+Xdut rfin rfout tap8 tap12 trim3 trim2 trim1 trim0 vcc 0 equalizer
 Rload rfout 0 50 noisy=0
+
+* trim code 8 at 1.2 V levels
+Vtrim3 trim3 0 1.2
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
 
 * detector load
 Ctap8 tap8 0 13.5f

@@ -1,11 +1,18 @@
-equalizer s-parameters
-* 50 ohm ports on RFIN and RFOUT, sp from 0.1 to 40 GHz in 0.1 GHz steps, written as Touchstone for the post step.
+equalizer s-parameters over the trim codes
+* 50 ohm ports on RFIN and RFOUT, sp from 0.1 to 40 GHz in 0.1 GHz steps at each code 0 to 15, one Touchstone file
+* a code for the post step (equalizer_code8.s2p holds the code of the gain, slope and match rows)
 * each detector tap carries half of the 27 fF detector budget, with 1 Mohm as the DC path a biased detector input gives
 
 Vsupply vcc 0 {vdd}
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-Xdut rfin rfout tap8 tap12 vcc 0 equalizer
+Xdut rfin rfout tap8 tap12 trim3 trim2 trim1 trim0 vcc 0 equalizer
+
+* trim bits at 1.2 V levels, set by the code loop
+Vtrim3 trim3 0 0
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
 
 * detector load
 Ctap8 tap8 0 13.5f
@@ -14,9 +21,18 @@ Ctap12 tap12 0 13.5f
 Rtap12 tap12 0 1meg
 
 .control
-sp lin 400 0.1e9 40e9
-let Rbase = 50
-wrs2p equalizer.s2p
+let code = 0
+while code < 16
+  alter vtrim0 dc = 1.2*(code - 2*floor(code/2))
+  alter vtrim1 dc = 1.2*(floor(code/2) - 2*floor(code/4))
+  alter vtrim2 dc = 1.2*(floor(code/4) - 2*floor(code/8))
+  alter vtrim3 dc = 1.2*floor(code/8)
+  sp lin 400 0.1e9 40e9
+  let Rbase = 50
+  set tag = $&code
+  wrs2p equalizer_code{$tag}.s2p
+  let code = code + 1
+end
 .endc
 
 .end

@@ -1,4 +1,4 @@
-* equalizer: cascode with double-tuned input and filter (d) output network, 2.5 V
+* equalizer: cascode with double-tuned input and filter (d) output network, 2.5 V, 4-bit slope trim
 * hand sizes (Equalizer document, Sizing) until the sizing study rewrites the .param lines
 * inductors are inductor2 sets of the primitives catalogue (w s d um, turns), capacitors m units of cap_cmim,
 * resistors m parallel rppd segments
@@ -24,11 +24,16 @@
 .param rcas_l=10.18u rref_l=39.6u rdrop_l=1.66u
 .param ic1_design=11.6m
 
-* cascode base at the code-8 voltage until the trim DAC exists
-.param rb2a_l=4.29u rb2b_l=25.27u
+* slope trim: 0.9 V reference, sense divider on Q2's emitter (code 0 at 0.94 V, 32 mV a code),
+* dac chain at 20 uA (10 uA a unit), ota drain resistors, ota tail in dac units
+.param rra_l=123u rrb_l=69u
+.param rs1_l=12.1u rs2_l=271u
+.param rdr_l=270u rdc_l=50u rdg_l=50u
+.param rdl_l=11.4u rdd_l=30.7u
+.param ntail=20
 .param nvar=10
 
-.subckt equalizer RFIN RFOUT TAP8 TAP12 VCC VSS
+.subckt equalizer RFIN RFOUT TAP8 TAP12 TRIM3 TRIM2 TRIM1 TRIM0 VCC VSS
 
 * input match
 XCIN RFIN n1 cap_cmim w={cin_side} l={cin_side} m=2
@@ -42,8 +47,50 @@ XQ1A c1 b1 e1 VSS npn13G2 Nx=10
 XQ1B c1 b1 e1 VSS npn13G2 Nx=10
 XLE e1 VSS VSS inductor2 w={le_w} s={le_s} d={le_d} nr_r={le_n}
 XQ2 x b2 c1 VSS npn13G2 Nx=10
-XRB2A VCC b2 VSS rppd w=1u l={rb2a_l}
-XRB2B b2 VSS VSS rppd w=1u l={rb2b_l}
+
+* slope trim: the ota holds Q2's emitter at the code's voltage through Q2's base
+XRRA VCC tref VSS rppd w=1u l={rra_l}
+XRRB tref VSS VSS rppd w=1u l={rrb_l}
+XCREF tref VSS cap_cmim w={byp_side} l={byp_side} m=2
+XRS1 c1 sns VSS rppd w=1u l={rs1_l}
+XRS2 sns VSS VSS rppd w=1u l={rs2_l}
+
+* dac chain, self-biased cascode and isolator gate
+XRDR VCC dvg VSS rppd w=1u l={rdr_l}
+XRDG dvg dvb VSS rppd w=1u l={rdg_l}
+XRDC dvb din VSS rppd w=1u l={rdc_l}
+
+* dac mirror 2:1:2:4:8, w 4 l 2, cascoded
+XMD1 dm0 din VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=2
+XCD1 din dvb dm0 VSS sg13_lv_nmos w=4u l=2u ng=1 m=2
+XMD2 dm1 din VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=1
+XCD2 do1 dvb dm1 VSS sg13_lv_nmos w=4u l=2u ng=1 m=1
+XMD3 dm2 din VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=2
+XCD3 do2 dvb dm2 VSS sg13_lv_nmos w=4u l=2u ng=1 m=2
+XMD4 dm3 din VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=4
+XCD4 do3 dvb dm3 VSS sg13_lv_nmos w=4u l=2u ng=1 m=4
+XMD5 dm4 din VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=8
+XCD5 do4 dvb dm4 VSS sg13_lv_nmos w=4u l=2u ng=1 m=8
+XDM1 VSS VSS VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=1
+XDM2 VSS VSS VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=1
+XDC1 VSS VSS VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=1
+XDC2 VSS VSS VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=1
+
+* bit switches, isolator
+XS0 dq TRIM0 do1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XS1 dq TRIM1 do2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XS2 dq TRIM2 do3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XS3 dq TRIM3 do4 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XISO sns dvg dq VSS sg13_lv_nmos w=10u l=0.5u ng=2 m=1
+
+* ota: nmos pair, drain resistors, pmos mirror load
+XMT tail din VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m={ntail}
+XMA oa tref tail VSS sg13_lv_nmos w=20u l=0.5u ng=2 m=1
+XMB ob sns tail VSS sg13_lv_nmos w=20u l=0.5u ng=2 m=1
+XRDL og oa VSS rppd w=1u l={rdl_l}
+XRDD b2 ob VSS rppd w=1u l={rdd_l}
+XML og og VCC VCC sg13_lv_pmos w=40u l=0.5u ng=8 m=1
+XMR b2 og VCC VCC sg13_lv_pmos w=40u l=0.5u ng=8 m=1 rfmode=1
 XCB2 b2 VSS cap_cmim w={byp_side} l={byp_side} m=4
 
 * slope trim varactor bank, inversion mode
