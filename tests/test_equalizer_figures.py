@@ -90,15 +90,14 @@ def test_slope_with_8_and_12_ghz_swapped(capsys, tmp_path):
         assert post(capsys, touchstone(tmp_path / "slope.s2p", s))["slope_db_per_ghz"] == pytest.approx(slope, abs=1e-5)
 
 
-def test_pad_through_ngspice_sp_and_wrs2p(capsys, tmp_path, monkeypatch):
+def test_pad_through_ngspice_sp_and_wrs2p(capsys, tmp_path):
     """A pi pad (ga in, gb out, gc across) with a VCCS gm from in to out, so that S21 differs from S12."""
     ga, gb, gc, gm = 1 / 150, 1 / 300, 1 / 40, 4e-3
     deck = ["* pad", "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50",
             f"Ra rfin 0 {1 / ga}", f"Rb rfout 0 {1 / gb}", f"Rc rfin rfout {1 / gc}", f"G1 rfout 0 rfin 0 {gm}",
             ".control", "sp lin 400 0.1e9 40e9", "let Rbase = 50", "wrs2p equalizer.s2p", ".endc"]
     ngspice.run("\n".join(deck), tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert sparameters.main([]) == 0
+    assert sparameters.main(["--file", str(tmp_path / "equalizer.s2p")]) == 0
     found = {name: values[0] for name, values in figures(capsys.readouterr().out).items()}
     y = 50 * np.array([[ga + gc, -gc], [gm - gc, gb + gc]])
     s = (np.eye(2) - y) @ np.linalg.inv(np.eye(2) + y)

@@ -1,9 +1,11 @@
-"""Post step of the equalizer's sp bench: figures from the Touchstone file that the deck writes with wrs2p.
+"""Post step of the equalizer's sp bench: figures from the Touchstone files that the deck writes with wrs2p, one for
+each trim code. Gain, slope and match are read at code 8, and mu is the least over every code (design review, S1).
 
 mu is the project's twoport.mu (Edwards-Sinsky); scikit-rf 2.3 gives Rollett's K (Network.stability) but no mu."""
 import argparse
 import sys
 import warnings
+from pathlib import Path
 
 import numpy as np
 import skrf
@@ -11,7 +13,9 @@ import skrf
 from . import twoport
 from .figures import FigureError, print_figures, run_file
 
-FILE = "equalizer.s2p"
+FILE = "equalizer_code{code}.s2p"
+CODES = 16
+ROW_CODE = 8
 SPAN = (0.1e9, 40e9)
 LOWEST = 0.1e9
 Z0 = 50.0
@@ -56,12 +60,40 @@ def results(network):
             "s22_0g1_db": twoport.db_at(network, 1, 1, LOWEST)}
 
 
+def least_over_codes(values):
+    """The least value and its code, from a list indexed by code; the first code wins a tie."""
+    if not values:
+        raise FigureError("no code to judge")
+    code = min(range(len(values)), key=lambda index: (values[index], index))
+    return values[code], code
+
+
+def networks(folder, codes=CODES):
+    """Every code's network, read from its own file; a missing or unreadable one fails."""
+    return [read(Path(folder, FILE.format(code=code))) for code in range(codes)]
+
+
+def code_results(found, row_code=ROW_CODE):
+    """Figures of the rows at row_code, with mu_min the least over every code (mu_min_code8 at row_code alone)."""
+    figures = results(found[row_code])
+    figures["mu_min_code8"] = figures["mu_min"]
+    least, code = least_over_codes([twoport.least_mu(network, *SPAN) for network in found])
+    figures["mu_min"], figures["mu_min_code"] = least, code
+    return figures
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="S21, slope, match and mu of the equalizer's sp bench")
-    parser.add_argument("--file", help=f"Touchstone file (default: {FILE} in $SIGNOFF_DIR)")
+    parser = argparse.ArgumentParser(description="S21, slope and match at code 8, and mu over every code, of the "
+                                                 "equalizer's sp bench")
+    parser.add_argument("--file", help="one Touchstone file, judged alone")
+    parser.add_argument("--folder", help="folder of the code files (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     try:
-        print_figures(results(read(run_file(args.file, FILE, "--file"))), digits=9)
+        if args.file:
+            found = results(read(Path(args.file)))
+        else:
+            found = code_results(networks(run_file(args.folder, ".", "--folder")))
+        print_figures(found, digits=9)
     except (OSError, FigureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,116 @@
+import math
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from test_equalizer_figures import mu_by_hand
+from heslopecells.sim import ngspice, sparameters, trim, twoport
+from heslopecells.sim.figures import FigureError, figures
+
+RISING = [1.50, 1.51, 1.53, 1.56, 1.60, 1.65, 1.695, 1.74, 1.77, 1.79, 1.80, 1.81, 1.815, 1.82, 1.824, 1.827]
+
+
+def test_span_and_steps_of_a_known_table():
+    found = trim.table_figures(RISING)
+    assert found["slope_span_db_per_ghz"] == pytest.approx(0.327)
+    assert found["slope_step_min_db_per_ghz"] == pytest.approx(0.003)
+    assert found["slope_step_min_code"] == 15
+    assert found["slope_step_max_db_per_ghz"] == pytest.approx(0.05)
+    assert found["slope_step_max_code"] == 5
+    assert found["slope_code15_db_per_ghz"] == 1.827
+
+
+@pytest.mark.parametrize("code", [1, 15], ids=["first-step", "last-step"])
+def test_a_falling_step_is_the_smallest(code):
+    table = list(RISING)
+    table[code] = table[code - 1] - 0.002
+    found = trim.table_figures(table)
+    assert found["slope_step_min_db_per_ghz"] == pytest.approx(-0.002)
+    assert found["slope_step_min_code"] == code
+
+
+@pytest.mark.parametrize("first, last", [(0.001, 0.002), (0.002, 0.001)])
+def test_smallest_step_in_both_orders(first, last):
+    table = [1.0 + 0.01 * code for code in range(16)]
+    table[1] = table[0] + first
+    table[15] = table[14] + last
+    found = trim.table_figures(table)
+    assert found["slope_step_min_db_per_ghz"] == pytest.approx(min(first, last))
+    assert found["slope_step_min_code"] == (1 if first < last else 15)
+
+
+@pytest.mark.parametrize("table", [[1.0], [1.0, math.nan, 1.2], [1.0, math.inf]], ids=["one-code", "nan", "inf"])
+def test_bad_table_fails(table):
+    with pytest.raises(FigureError):
+        trim.table_figures(table)
+
+
+@pytest.mark.parametrize("first, last", [(1.02, 1.04), (1.04, 1.02)])
+def test_least_mu_over_codes_in_both_orders(first, last):
+    values = [1.06] * 16
+    values[0], values[15] = first, last
+    assert sparameters.least_over_codes(values) == (1.02, 0 if first < last else 15)
+
+
+def test_missing_code_file_fails(tmp_path, capsys):
+    (tmp_path / "equalizer_code0.s2p").write_text("# Hz S RI R 50\n")
+    assert trim.main(["--folder", str(tmp_path)]) == 1
+    assert "error:" in capsys.readouterr().err
+
+
+def pad_codes(folder):
+    """A pi pad (ga in, gb out, gc across, 1/gc stepped by code) with a VCCS, written once for each of 16 codes."""
+    ga, gb, gm = 1 / 150, 1 / 300, 4e-3
+    deck = ["* pad over codes", "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50",
+            f"Ra rfin 0 {1 / ga}", f"Rb rfout 0 {1 / gb}", "Rc rfin rfout 40", f"G1 rfout 0 rfin 0 {gm}",
+            ".control", "let code = 0", "while code < 16", "alter rc = 40 + 5*code", "sp lin 400 0.1e9 40e9",
+            "let Rbase = 50", "set tag = $&code", "wrs2p equalizer_code{$tag}.s2p", "let code = code + 1", "end",
+            ".endc"]
+    ngspice.run("\n".join(deck), folder)
+    return ga, gb, gm
+
+
+def pad_s(ga, gb, gc, gm):
+    y = 50 * np.array([[ga + gc, -gc], [gm - gc, gb + gc]])
+    return (np.eye(2) - y) @ np.linalg.inv(np.eye(2) + y)
+
+
+def test_pad_over_codes_through_ngspice(tmp_path, capsys, monkeypatch):
+    ga, gb, gm = pad_codes(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert sparameters.main([]) == 0
+    found = {name: values[0] for name, values in figures(capsys.readouterr().out).items()}
+    row = pad_s(ga, gb, 1 / 80, gm)
+    assert found["s21_12g_db"] == pytest.approx(20 * math.log10(abs(row[1, 0])), abs=1e-5)
+    mus = [mu_by_hand(*map(complex, pad_s(ga, gb, 1 / (40 + 5 * code), gm).flatten())) for code in range(16)]
+    assert found["mu_min"] == pytest.approx(min(mus), rel=1e-5)
+    assert found["mu_min_code"] == mus.index(min(mus))
+    assert found["mu_min_code8"] == pytest.approx(mus[8], rel=1e-5)
+    assert trim.main(["--folder", str(tmp_path)]) == 0
+    slopes = figures(capsys.readouterr().out)
+    assert slopes["slope_span_db_per_ghz"] == [pytest.approx(0, abs=1e-6)]
+
+
+def equalizer_header(folder):
+    models = ngspice.models(["MOSlv", "RES", "CAP", "HBT"])
+    return ["* equalizer", *models, ".temp 27", ".param vdd=2.5", f".include {ROOT / 'models' / 'inductor2.spice'}",
+            f".include {ROOT / 'cells' / 'equalizer.spice'}"]
+
+
+def test_code_0_slope_against_a_run_with_the_code_forced(tmp_path, capsys):
+    """The sp bench steps the trim sources with alter; a second run holds code 0 from the start."""
+    swept = tmp_path / "swept"
+    ngspice.run("\n".join([*equalizer_header(swept), ngspice.body(ROOT / "benches" / "sp.sp")]), swept, minutes=3)
+    assert trim.main(["--folder", str(swept)]) == 0
+    from_sweep = figures(capsys.readouterr().out)["slope_code0_db_per_ghz"][0]
+
+    forced = tmp_path / "forced"
+    body = ngspice.body(ROOT / "benches" / "sp.sp")
+    control = body.index(".control")
+    deck = [*equalizer_header(forced), body[:control], ".control", "sp lin 400 0.1e9 40e9", "let Rbase = 50",
+            "wrs2p forced.s2p", ".endc"]
+    ngspice.run("\n".join(deck), forced, minutes=3)
+    alone = twoport.slope_db_per_ghz(sparameters.read(forced / "forced.s2p"))
+    assert 1.0 < alone < 2.5
+    assert from_sweep == pytest.approx(alone, abs=2e-4)
