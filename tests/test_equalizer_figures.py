@@ -231,14 +231,14 @@ def test_bad_netlist_fails(text, says):
         soa.devices(text)
 
 
-def soa_run(folder, parts=("MOSlv", "HBT", "RES", "CAP")):
+def soa_run(folder, parts=("MOSlv", "HBT", "RES", "CAP"), netlist=CASES / "soa_tiny.spice"):
     """The command as signoff runs it, with a header like signoff's."""
     folder.mkdir()
     header = ["* tt", *ngspice.models(list(parts)), ".option seed=1", ".temp 27", ".param vdd=2.5",
               f'.include "{ROOT / "models" / "inductor2.spice"}"']
     (folder / "header.spice").write_text("\n".join(header) + "\n")
     environment = os.environ | {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_DIR": str(folder),
-                                "SIGNOFF_NETLIST": str(CASES / "soa_tiny.spice"), "SIGNOFF_VDD": "2.5"}
+                                "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "2.5"}
     return subprocess.run([sys.executable, "-m", "heslopecells.sim.soa"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=120)
 
@@ -253,9 +253,108 @@ def test_soa_command_on_a_tiny_cell(tmp_path):
     assert found["lv_max_v"] == [pytest.approx(2.5 * 40e3 / (40e3 + low), abs=1e-3)]
     assert "* vce_max: xa.xq1 V_CE" in done.stdout and "* lv_max: xp " in done.stdout
     assert "cap_cmim 1, inductor2 1, rppd 1" in done.stdout
+    assert "at code" not in done.stdout
 
 
 def test_soa_command_fails_when_ngspice_fails(tmp_path):
     done = soa_run(tmp_path / "no_hbt_models", parts=("MOSlv", "RES", "CAP"))
+    assert done.returncode != 0 and done.stderr.startswith("error:")
+    assert "vce_max_v" not in done.stdout
+
+
+def at_code(vce, lv):
+    return {"vce_max_v": (vce, "xq", "V_CE"), "lv_max_v": (lv, "xm", "V_GS")}
+
+
+@pytest.mark.parametrize("last", [False, True])
+def test_worst_over_codes_at_first_and_last_code(last):
+    vce_bar, lv_bar = limit("vce"), limit("lv_voltage")
+    per_code = [at_code(vce_bar + 0.001, lv_bar - 0.2)] + [at_code(vce_bar - 0.1, lv_bar - 0.1)] * 2 + [
+        at_code(vce_bar - 0.001, lv_bar + 0.001)]
+    if last:
+        per_code = per_code[::-1]
+    found = soa.worst_over_codes(per_code)
+    vce_code, lv_code = (3, 0) if last else (0, 3)
+    assert found["vce_max_v"] == (pytest.approx(vce_bar + 0.001), "xq", "V_CE", vce_code)
+    assert found["lv_max_v"] == (pytest.approx(lv_bar + 0.001), "xm", "V_GS", lv_code)
+
+
+def test_worst_over_no_codes_fails():
+    with pytest.raises(FigureError):
+        soa.worst_over_codes([])
+
+
+@pytest.mark.parametrize("ports, bits", [
+    (["rfin", "trim1", "trim0", "tap8", "vcc"], ["trim0", "trim1"]),
+    (["trim3", "trim2", "trim1", "trim0"], ["trim0", "trim1", "trim2", "trim3"]),
+    (["rfin", "rfout", "tap8", "trimx", "vcc", "vss"], []),
+])
+def test_trim_bits_in_bit_order(ports, bits):
+    assert soa.trim_bits(ports) == bits
+
+
+@pytest.mark.parametrize("ports, says", [
+    (["trim0", "trim2"], "lack TRIM1"),
+    (["trim1", "trim2"], "lack TRIM0"),
+    (["trim0", "trim1", "trim01"], "both trim bit 1"),
+], ids=["gap", "no-bit-0", "repeated"])
+def test_bad_trim_bits_fail(ports, says):
+    with pytest.raises(FigureError, match=says):
+        soa.trim_bits(ports)
+
+
+def code_log(codes, plots=None, value="1.000000e+00"):
+    plots = plots or [f"op{index + 1}" for index in range(len(codes))]
+    return "\n".join(f"soa code {code} {plot}\nv(a) = {value}\nv(b) = 2.0e+00" for code, plot in zip(codes, plots))
+
+
+@pytest.mark.parametrize("log, says", [
+    (code_log([0, 1, 3]), "printed codes 0 1 3"),
+    (code_log([0, 2, 1, 3]), "printed codes 0 2 1 3"),
+    (code_log([0, 1, 2, 3, 3]), "printed codes"),
+    (code_log([0, 1, 2, 3], ["op1", "op2", "op2", "op3"]), "plots"),
+    (code_log([0, 1, 2, 3], ["op1", "op2", "const", "op3"]), "plots"),
+    (code_log([0, 1, 2, 3]).replace("v(b) = 2.0e+00\nsoa code 3", "soa code 3"), "code 2: ngspice printed no "
+                                                                                  "voltage for b"),
+    (code_log([0, 1, 2, 3], value="1.0O0000e+00"), "code 0: ngspice printed no voltage for a"),
+    (code_log([0, 1, 2, 3], value="nan"), "not finite"),
+    ("", "printed codes none"),
+], ids=["missing", "out-of-order", "repeated", "same-plot", "no-op", "missing-net", "garbled", "nan", "empty"])
+def test_bad_code_log_fails(log, says):
+    with pytest.raises(FigureError, match=says):
+        soa.code_voltages(log, ["a", "b"], 4)
+
+
+def test_code_log_read_in_code_order():
+    log = code_log([0, 1]).replace("v(a) = 1.000000e+00", "v(a) = 3.5e-01", 1)
+    assert [volts["a"] for volts in soa.code_voltages(log, ["a", "b"], 2)] == [0.35, 1.0]
+
+
+TRIM_CELL = CASES / "soa_trim.spice"
+
+
+def test_soa_command_over_trim_codes(tmp_path):
+    done = soa_run(tmp_path / "good", netlist=TRIM_CELL)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    # code 1 raises xq1's collector, code 2 raises xm1's gate
+    vce = (2.5 / 30e3 + 1.2 / 10e3) / (1 / 30e3 + 2 / 10e3)
+    assert found["vce_max_v"] == [pytest.approx(vce, abs=1e-4)]
+    assert found["lv_max_v"] == [pytest.approx(0.625 + 0.25 * 1.2, abs=1e-4)]
+    assert "* vce_max: xq1 V_CE 0.8714 V at code 1" in done.stdout
+    assert "* lv_max: xm1 V_GS 0.925 V at code 2" in done.stdout
+    assert "* code 3: vce -0.02857 V xq1 V_CE, lv 0.325 V xm1 V_GS" in done.stdout
+
+
+def test_soa_command_fails_on_a_gap_in_the_trim_bits(tmp_path):
+    netlist = tmp_path / "gap.spice"
+    netlist.write_text(TRIM_CELL.read_text().replace("TRIM1", "TRIM2"))
+    done = soa_run(tmp_path / "gap", netlist=netlist)
+    assert done.returncode == 1 and "lack TRIM1" in done.stderr
+    assert "vce_max_v" not in done.stdout
+
+
+def test_soa_command_over_trim_codes_fails_when_ngspice_fails(tmp_path):
+    done = soa_run(tmp_path / "no_hbt_models", parts=("MOSlv", "RES", "CAP"), netlist=TRIM_CELL)
     assert done.returncode != 0 and done.stderr.startswith("error:")
     assert "vce_max_v" not in done.stdout

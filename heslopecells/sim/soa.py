@@ -1,4 +1,5 @@
-"""Command bench soa: the largest DC voltages across the cell's npn13G2 and sg13_lv devices at its operating point.
+"""Command bench soa: the largest DC voltages across the cell's npn13G2 and sg13_lv devices, the worst over the
+operating points of every trim code.
 
 signoff runs it once for each corner and sample, from the project's root, with $SIGNOFF_HEADER (models, .temp,
 seed, vdd), $SIGNOFF_NETLIST (the cells), $SIGNOFF_DIR (the run's folder) and SIGNOFF_VDD set."""
@@ -30,6 +31,10 @@ PORT_OHM = 50
 OTHER_PORT_OHM = "1meg"
 DUT = "xdut"
 PROBE = re.compile(r"^v\(([^)]+)\)\s*=\s*(\S+)\s*$", re.M)
+TRIM = re.compile(r"trim(\d+)")
+# 1.2 V cmos levels on the trim pins
+TRIM_HIGH_V = 1.2
+MARK = re.compile(r"^soa code (\S+) (\S+)\s*$", re.M)
 
 
 class Device(NamedTuple):
@@ -153,16 +158,55 @@ def probed(found):
     return sorted({net for device in found for net in device.nets.values()} - {"0"})
 
 
-def deck(header, netlist, cell, ports, vdd, nets):
-    """One operating point of the cell: VCC at vdd, VSS at 0, RFIN and RFOUT to ground through 50 ohm, and every
-    other port through 1 Mohm."""
+def trim_bits(ports):
+    """The TRIM<k> ports in bit order, TRIM0 first; a gap or a repeated bit fails."""
+    found = {}
+    for port in ports:
+        if match := TRIM.fullmatch(port):
+            bit = int(match[1])
+            if bit in found:
+                raise FigureError(f"{found[bit].upper()} and {port.upper()} are both trim bit {bit}")
+            found[bit] = port
+    if missing := [f"TRIM{bit}" for bit in range(len(found)) if bit not in found]:
+        raise FigureError(f"trim bits {', '.join(port.upper() for _, port in sorted(found.items()))} "
+                          f"lack {', '.join(missing)}")
+    return [found[bit] for bit in range(len(found))]
+
+
+def deck(header, netlist, cell, ports, vdd, nets, bits=(), high=TRIM_HIGH_V):
+    """One operating point of the cell for each trim code: VCC at vdd, VSS at 0, RFIN and RFOUT to ground through
+    50 ohm, the trim bits from sources at 0 or high, and every other port through 1 Mohm."""
     lines = [f"* soa of {cell}", f'.include "{header}"', f'.include "{netlist}"', f"{DUT} {' '.join(ports)} {cell}",
              f"vsoa_vcc vcc 0 {vdd}", "vsoa_vss vss 0 0", f"rsoa_rfin rfin 0 {PORT_OHM}",
              f"rsoa_rfout rfout 0 {PORT_OHM}"]
-    lines += [f"rsoa_{port} {port} 0 {OTHER_PORT_OHM}" for port in ports if port not in PORTS]
-    lines += [".control", "op"]
-    lines += ["print " + " ".join(f"v({net})" for net in nets[at:at + 8]) for at in range(0, len(nets), 8)]
+    lines += [f"vsoa_{bit} {bit} 0 0" for bit in bits]
+    lines += [f"rsoa_{port} {port} 0 {OTHER_PORT_OHM}" for port in ports if port not in PORTS and port not in bits]
+    lines.append(".control")
+    for code in range(2 ** len(bits)):
+        lines += [f"alter vsoa_{bit} dc = {high if code >> index & 1 else 0}" for index, bit in enumerate(bits)]
+        lines += ["op", f"echo soa code {code} $curplot"]
+        lines += ["print " + " ".join(f"v({net})" for net in nets[at:at + 8]) for at in range(0, len(nets), 8)]
     return "\n".join([*lines, ".endc"])
+
+
+def code_voltages(log, nets, count):
+    """The voltages of every code's operating point, in code order. Each code's block must follow its own op, so a
+    missing, repeated or out-of-order code, or two codes on one plot, fails."""
+    marks = list(MARK.finditer(log))
+    codes = [mark[1] for mark in marks]
+    if codes != [str(code) for code in range(count)]:
+        raise FigureError(f"ngspice printed codes {' '.join(codes) or 'none'}, not 0 to {count - 1}")
+    plots = [mark[2] for mark in marks]
+    if len(set(plots)) != count or not all(plot.startswith("op") for plot in plots):
+        raise FigureError(f"the codes were printed from plots {' '.join(plots)}, not one op each")
+    ends = [mark.start() for mark in marks[1:]] + [len(log)]
+    per_code = []
+    for code, (mark, end) in enumerate(zip(marks, ends)):
+        try:
+            per_code.append(voltages(log[mark.end():end], nets))
+        except FigureError as error:
+            raise FigureError(f"code {code}: {error}") from None
+    return per_code
 
 
 def voltages(log, nets):
@@ -191,6 +235,15 @@ def worst(found, volts):
     return {"vce_max_v": max(vce, key=lambda item: item[0]), "lv_max_v": max(lv, key=lambda item: item[0])}
 
 
+def worst_over_codes(per_code):
+    """The worst of each figure over the codes' results of worst(), as (value, device, what, code); a tie goes to
+    the lower code."""
+    if not per_code:
+        raise FigureError("no trim code to judge")
+    return {name: max(((*results[name], code) for code, results in enumerate(per_code)), key=lambda item: item[0])
+            for name in per_code[0]}
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -199,25 +252,37 @@ def environment(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="largest DC voltages across the cell's HBTs and sg13_lv devices")
+    parser = argparse.ArgumentParser(description="largest DC voltages across the cell's HBTs and sg13_lv devices, "
+                                                 "worst over the trim codes")
     parser.add_argument("--cell", help="the cell (default: the netlist's one top .subckt)")
+    parser.add_argument("--trim-high", type=float, default=TRIM_HIGH_V, help="trim bit high level in V")
     args = parser.parse_args(argv)
     try:
         header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
         folder, vdd = Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_VDD")
         if not math.isfinite(float(vdd)):
             raise FigureError(f"SIGNOFF_VDD={vdd} is no number")
+        if not math.isfinite(args.trim_high) or args.trim_high <= 0:
+            raise FigureError(f"--trim-high {args.trim_high} is no positive level")
         header.read_text()
         cell, ports, found, ignored = devices(netlist.read_text(), args.cell)
-        nets = probed(found)
-        log = ngspice.run(deck(header.resolve(), netlist.resolve(), cell, ports, vdd, nets), folder, "soa", minutes=5)
-        results = worst(found, voltages(log, nets))
-        print_figures({name: value for name, (value, _, _) in results.items()}, digits=9)
+        bits, nets = trim_bits(ports), probed(found)
+        text = deck(header.resolve(), netlist.resolve(), cell, ports, vdd, nets, bits, args.trim_high)
+        log = ngspice.run(text, folder, "soa", minutes=5)
+        per_code = [worst(found, volts) for volts in code_voltages(log, nets, 2 ** len(bits))]
+        results = worst_over_codes(per_code)
+        print_figures({name: value for name, (value, *_) in results.items()}, digits=9)
     except (OSError, ValueError, FigureError, kit.KitError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, (value, path, what) in results.items():
-        print(f"* {name.removesuffix('_v')}: {path} {what} {value:.4g} V")
+    for name, (value, path, what, code) in results.items():
+        where = f" at code {code}" if bits else ""
+        print(f"* {name.removesuffix('_v')}: {path} {what} {value:.4g} V{where}")
+    if bits:
+        print(f"* trim bits {', '.join(bit.upper() for bit in reversed(bits))} at {args.trim_high:g} V high")
+        for code, at_code in enumerate(per_code):
+            print(f"* code {code}: " + ", ".join(f"{name.removesuffix('_max_v')} {value:.4g} V {path} {what}"
+                                                  for name, (value, path, what) in at_code.items()))
     kinds = Counter(device.kind for device in found)
     print("* judged:", ", ".join(f"{kind} {count}" for kind, count in sorted(kinds.items())))
     print("* ignored:", ", ".join(f"{kind} {count}" for kind, count in sorted(ignored.items())) or "none")
