@@ -31,7 +31,7 @@
 .param rdr_l=270u rdc_l=50u rdg_l=50u
 .param rdl_l=11.4u rdd_l=30.7u
 .param ntail=20
-.param nvar=10
+.param nvar=12
 
 .subckt equalizer RFIN RFOUT TAP8 TAP12 TRIM3 TRIM2 TRIM1 TRIM0 VCC VSS
 

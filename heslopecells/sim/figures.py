@@ -11,6 +11,8 @@ NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                      r"no such vector|is not available|unable to open|undefined parameter|\bfailed!?\s*$", re.I)
+# ngspice goes on to the next homotopy after one of these, and prints 'aborted' when the last one fails
+STEPPING = re.compile(r"^\s*warning:\s*(dynamic gmin|true gmin|gmin|source) stepping failed\s*$", re.I)
 
 
 class FigureError(ValueError):
@@ -18,7 +20,7 @@ class FigureError(ValueError):
 
 
 def failures(text):
-    return [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+    return [line.strip() for line in text.splitlines() if FAILURE.search(line) and not STEPPING.match(line)]
 
 
 def figures(text):
