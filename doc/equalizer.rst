@@ -1,7 +1,7 @@
 Equalizer
 =========
 
-The equalizer is a cascode amplifier with a double-tuned input and the filter (d) output network of the reference paper (Active Positive Sloped Equalizer for X-Band SiGe BiCMOS Phased Array Applications, Section II). Q1 is two npn13G2 devices of ten emitters each, in common emitter with L_E to ground. Q2 (ten emitters) is the common-base cascode, its base held at the code-8 trim voltage and bypassed by C_B2. The input takes a series C_IN from RFIN to node n1, a shunt L_CH from n1 to the bypassed bias node, and a series L_B from n1 to Q1's base, so the match is double-tuned and lossless but for the inductors. At the collector of Q2 (node X), L_M with R_M across it runs to VCC, and C_M couples X to RFOUT and blocks DC. At RFOUT the series branch R_F, L_F, C_F runs to ground and resonates near 5.6 GHz, under the band, so that the gain rises through the band. The shunt rppd R_SH gives RFOUT a DC path and keeps μ above 1 at low frequency (design review R1). The detector taps are two cap_cmim from RFOUT to TAP8 and TAP12.
+The equalizer is a cascode amplifier with a double-tuned input and the filter (d) output network of the reference paper (Active Positive Sloped Equalizer for X-Band SiGe BiCMOS Phased Array Applications, Section II). Q1 is two npn13G2 devices of ten emitters each, in common emitter with L_E to ground. Q2 (ten emitters) is the common-base cascode, its base driven by the slope trim's loop and bypassed by C_B2. The input takes a series C_IN from RFIN to node n1, a shunt L_CH from n1 to the bypassed bias node, and a series L_B from n1 to Q1's base, so the match is double-tuned and lossless but for the inductors. At the collector of Q2 (node X), L_M with R_M across it runs to VCC, and C_M couples X to RFOUT and blocks DC. At RFOUT the series branch R_F, L_F, C_F runs to ground and resonates near 5.6 GHz, under the band, so that the gain rises through the band. The shunt rppd R_SH gives RFOUT a DC path and keeps μ above 1 at low frequency (design review R1). The detector taps are two cap_cmim from RFOUT to TAP8 and TAP12. A bank of twelve sg13_lv pmos varactors from X to Q2's base, biased by the 4-bit trim, sets the slope.
 
 The schematic is `cells/equalizer.spice`. Every element is a kit device or a size that a primitive of the library draws: inductors are inductor2 sets of the primitives catalogue, simulated with the project's model `models/inductor2.spice`, capacitors are m units of cap_cmim (a cmim array of m units), and resistors are m parallel rppd segments. No ideal element is in the cell. The sizes are `.param` lines at the top of the file, which the sizing study will rewrite.
 
@@ -20,14 +20,15 @@ The schematic is `cells/equalizer.spice`. Every element is a kit device or a siz
    * - TAP8, TAP12
      - output
      - detector taps, 37.9 fF each from RFOUT
+   * - TRIM[3:0]
+     - input
+     - slope trim code, 1.2 V CMOS levels, code 8 at reset, slope rising with the code
    * - VCC
      - supply
      - 2.5 V
    * - VSS
      - ground
      - ground and substrate
-
-TRIM[3:0] comes with the trim DAC. Until then an rppd divider from VCC holds Q2's base at the code-8 voltage.
 
 Elements
 --------
@@ -73,17 +74,13 @@ Inductor figures are the model's at 10 GHz and 27 °C (`python -m heslopecells.m
      - X, b2, c1
      - npn13G2, Nx = 10
      -
-   * - R_B2A, R_B2B
-     - VCC, b2, VSS
-     - rppd 1 x 4.29 um and 1 x 25.27 um
-     - 1.18 kΩ and 6.60 kΩ (2.12 V unloaded)
    * - C_B2
      - b2, VSS
      - cap_cmim 22.31 x 22.31 um, m = 4
      - 3.00 pF
    * - varactor bank
      - X (drain, source), b2 (gate), VCC (well)
-     - sg13_lv_pmos w 20, l 0.13 um, 10 fingers, m = 10, rfmode = 1
+     - sg13_lv_pmos w 20, l 0.13 um, 10 fingers, m = 12, rfmode = 1
      - 28 to 39 fF a unit
    * - L_M
      - X, VCC
@@ -141,6 +138,50 @@ Inductor figures are the model's at 10 GHz and 27 °C (`python -m heslopecells.m
      - vb, VSS
      - rppd 1 x 39.6 um
      - 10.3 kΩ
+   * - R_RA, R_RB
+     - VCC, tref, VSS
+     - rppd 1 x 123 um and 1 x 69 um
+     - 31.9 kΩ and 17.9 kΩ (0.899 V)
+   * - C_REF
+     - tref, VSS
+     - cap_cmim 22.31 x 22.31 um, m = 2
+     - 1.50 pF
+   * - R_S1, R_S2
+     - c1, sns, VSS
+     - rppd 1 x 12.1 um and 1 x 271 um
+     - 3.20 kΩ and 70.1 kΩ
+   * - R_DR, R_DG, R_DC
+     - VCC, dvg, dvb, din
+     - rppd 1 x 270 um, 1 x 50 um and 1 x 50 um
+     - 69.9 kΩ, 13.0 kΩ and 13.0 kΩ
+   * - trim DAC mirror
+     - din, do1 to do4, dvb
+     - sg13_lv_nmos w 4, l 2 um: 2, 1, 2, 4 and 8 units, each cascoded, with four dummies
+     - 2:1:2:4:8
+   * - bit switches
+     - dq, TRIM0 to TRIM3, do1 to do4
+     - sg13_lv_nmos w 2, l 0.13 um
+     -
+   * - isolator
+     - sns, dvg, dq
+     - sg13_lv_nmos w 10, l 0.5 um, 2 fingers
+     -
+   * - OTA tail
+     - tail, din
+     - sg13_lv_nmos w 4, l 2 um, m = 20
+     - 20 DAC units
+   * - OTA pair
+     - oa and ob, tref and sns, tail
+     - sg13_lv_nmos w 20, l 0.5 um, 2 fingers, two devices
+     -
+   * - R_DL, R_DD
+     - og and oa, b2 and ob
+     - rppd 1 x 11.4 um and 1 x 30.7 um
+     - 3.02 kΩ and 8.00 kΩ
+   * - OTA load
+     - og, b2
+     - sg13_lv_pmos w 40, l 0.5 um, 8 fingers, 1:1, the output unit with rfmode = 1
+     -
    * - C_VCC
      - VCC, VSS
      - cap_cmim 22.31 x 22.31 um, m = 4
@@ -150,6 +191,91 @@ Bias
 ----
 
 R_REF sets the mirror's input current, about 145 µA, and the cascoded pmos mirror pushes four times that into Q_REF. R_CAS between the mirror's input and its cascode gate holds the cascode 0.39 V below the input, as the mirror primitive's row assumes, and R_DROP lifts the output cascode's drain so that its V_DS stays under the sg13_lv rating. Q_REF has one emitter against Q1's twenty, so I_C1 is twenty times the reference current, 11.6 mA by design. Q1's base current flows through R_B, and Q_REF's through R_BREF = 20 R_B, so the two drops are equal and cancel at any β. C_BYP returns L_CH to ground at RF, with R_B and the reference behind it.
+
+Slope trim
+----------
+
+The varactor bank sets the slope. Its twelve units are sg13_lv pmos devices in inversion, with drain and source on X, gate on Q2's base and n-well on VCC, so their gate sits V_CB2 below their channel. As V_CB2 falls the inversion layer thins, the bank's capacitance at X falls from about 39 fF to 28 fF a unit, L_M's resonance moves up and the slope rises. V_B2 alone, through Q2's own junction, moves the slope by under 0.01 dB/GHz (design review R3). Every MOS device on an RF node carries rfmode = 1, because the kit's default model hides the gate and well resistance (design review T1).
+
+The code sets Q2's emitter voltage. An OTA drives Q2's base and holds the tap of the divider R_S1, R_S2 on Q2's emitter at the 0.899 V reference of R_RA and R_RB. The DAC pulls its current from the same tap, so Q2's emitter sits at 0.940 V + R_S1 I_DAC. Q2's collector is at VCC through L_M, so V_CE2 is VCC less that, set by resistor ratios and the DAC current alone and not by any V_BE. The loop senses Q2 itself, so V_B2 is the emitter voltage plus Q2's V_BE at its own current density, and Q2's base current comes from the OTA's output rather than through a resistor of the DAC (design review T2 and T3). The architecture's separate replica of Q2 at the same current density would draw 1.16 mA, more than the 1 mA that the plan allows the DAC and its loop.
+
+The DAC is the signed-off nmos mirror 2:1:2:4:8 with units of w 4, l 2 µm, cascoded. The chain R_DR, R_DG, R_DC from VCC feeds its input with about 22 µA, so a unit carries about 11 µA, and gives the cascode gate (dvb) and the isolator's gate (dvg). Each output runs through a bit switch, gated by its TRIM bit, to node dq, and the isolator carries the sum to the tap. The isolator holds dq under 0.9 V, so no open switch sees more than 1.32 V between drain and gate. The OTA is an nmos pair with a pmos mirror load and a tail of twenty DAC units. The drain resistors R_DL and R_DD keep the pair's drain to source voltage under the sg13_lv rating, and C_B2 is the loop's dominant pole. In a tt transient probe (not a bench), a code step from 7 to 8 settled within 40 ns without ringing.
+
+V_CE2 falls by 32.4 mV a code, from 1.538 V at code 0 to 1.052 V at code 15 at tt. By hand, 11 µA through R_S1 is 35 mV, and the OTA's tap drifts down by 37 mV from code 0 to code 15 as its output device nears the triode region, which takes 2.6 mV off each step. Code 0 is the highest V_CE2 and is set from the worst corner: 1.569 V at ss_bww_85, where Q2's 50 µA of base current loads the OTA (design review T3). Code 15 leaves the OTA's output pmos 0.10 V of V_SD at ff_bww_m40.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - V_CE of Q2 at tt
+     - Slope at tt
+     - Slope at ss_bww_m40
+   * - 0
+     - 1.538 V
+     - 1.223 dB/GHz
+     - 1.044 dB/GHz
+   * - 1
+     - 1.505 V
+     - 1.236 dB/GHz
+     - 1.091 dB/GHz
+   * - 2
+     - 1.473 V
+     - 1.253 dB/GHz
+     - 1.158 dB/GHz
+   * - 3
+     - 1.440 V
+     - 1.273 dB/GHz
+     - 1.237 dB/GHz
+   * - 4
+     - 1.407 V
+     - 1.300 dB/GHz
+     - 1.303 dB/GHz
+   * - 5
+     - 1.374 V
+     - 1.336 dB/GHz
+     - 1.339 dB/GHz
+   * - 6
+     - 1.341 V
+     - 1.384 dB/GHz
+     - 1.354 dB/GHz
+   * - 7
+     - 1.308 V
+     - 1.444 dB/GHz
+     - 1.362 dB/GHz
+   * - 8
+     - 1.276 V
+     - 1.510 dB/GHz
+     - 1.366 dB/GHz
+   * - 9
+     - 1.243 V
+     - 1.570 dB/GHz
+     - 1.370 dB/GHz
+   * - 10
+     - 1.210 V
+     - 1.612 dB/GHz
+     - 1.374 dB/GHz
+   * - 11
+     - 1.178 V
+     - 1.637 dB/GHz
+     - 1.378 dB/GHz
+   * - 12
+     - 1.146 V
+     - 1.650 dB/GHz
+     - 1.381 dB/GHz
+   * - 13
+     - 1.114 V
+     - 1.659 dB/GHz
+     - 1.385 dB/GHz
+   * - 14
+     - 1.082 V
+     - 1.664 dB/GHz
+     - 1.389 dB/GHz
+   * - 15
+     - 1.052 V
+     - 1.669 dB/GHz
+     - 1.392 dB/GHz
+
+The slope rises at every step at every corner. The table gives the trim bench at tt and at ss_bww_m40, the corner of least span, where the MOSlv ss threshold puts the varactor's transition near the top of the window. V_CE2 is printed by the same deck at each code. The span is least at the ss corners at −40 °C, because the varactor's transition moves to a larger V_CB2 there and reaches the top of the window, and the smallest step is the last, where the transition is spent.
 
 Sizing
 ------

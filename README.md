@@ -22,10 +22,13 @@ The equalizer's schematic is `cells/equalizer.spice`, a flat subcircuit of kit d
 
 | Bench | Deck | Post step or command | Figures |
 |---|---|---|---|
-| sp | `benches/sp.sp` | `heslopecells/sim/sparameters.py` | s21_12g_db, slope_db_per_ghz, s11_max_db, s22_max_db, mu_min, and mu and \|S22\| at 0.1 GHz |
-| noise | `benches/noise.sp` | `heslopecells/sim/noise.py` | nf_8g_db, nf_10g_db, nf_12g_db, referred to 290 K |
-| op | `benches/op.sp` | | ivcc_ma, ic1_ma, ic1_error_pct and the operating point |
-| soa | | `heslopecells/sim/soa.py` | vce_max_v and lv_max_v over every device the netlist holds |
+| sp | `benches/sp.sp` | `heslopecells/sim/sparameters.py` | s21_12g_db, slope_db_per_ghz, s11_max_db, s22_max_db, mu and \|S22\| at 0.1 GHz, all at code 8, and mu_min, the least over codes 0 to 15 |
+| trim | `benches/sp.sp` | `heslopecells/sim/trim.py` | slope at each code 0 to 15, slope_span_db_per_ghz and the smallest and largest step |
+| noise | `benches/noise.sp` | `heslopecells/sim/noise.py` | nf_8g_db, nf_10g_db, nf_12g_db at code 8, referred to 290 K |
+| op | `benches/op.sp` | | ivcc_ma, ic1_ma, ic1_error_pct and the operating point at code 8 |
+| soa | | `heslopecells/sim/soa.py` | vce_max_v and lv_max_v over every device the netlist holds, the worst over codes 0 to 15 |
+
+The sp deck steps TRIM[3:0] through the 16 codes with `alter` and writes one Touchstone file a code, which the sp and trim post steps both read. `python -m heslopecells.sim.varactor` prints C and Q at 12 GHz of one unit of the trim varactor bank at a given V_GS.
 
 Every bench loads TAP8 and TAP12 with half of the 27 fF detector budget each. The planted faults of the equalizer are patches in `tests/faults/`.
 
