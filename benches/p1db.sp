@@ -1,25 +1,19 @@
 equalizer 1 dB compression at 12 GHz
-* one transient at code 8: a 50 ohm source into RFIN, 50 ohm load on RFOUT, the emf's amplitude stepped up through
-* a fixed list of available powers; each level holds a whole number of 12 GHz periods and steps where the sine
-* crosses zero, so that the bias carries from one level to the next, as in a CW power sweep
-* the last 4 periods of each level give the output fundamental, by the trapezoid rule on the simulator's own points
-* (linearize's linear interpolation reads 0.004 to 0.009 dB low, unevenly); one line a level in p1db_sweep.txt:
-* available input power and output fundamental power, in dBm; the post step finds the compression point
-* dwell: Q1's base bias follows the drive's rectified current through R_B and C_BYP (about 3.3 ns, 40 periods at tt);
-* 16 periods settle the network at the small-signal levels, 40 at -24 and -20 dBm, 100 each from -16 dBm up;
-* at tt the 1 dB point reads 0.04 dB higher than with 200 periods a level, 0.5 dB higher with 20
-* gear at 64 points a period: trap stopped on 'timestep too small' in trials that started levels of -1 to +5 dBm
-* from rest; gear's small-signal gain is about 0.02 dB below trap's at 128 points a period
+* one transient at code 8, a 50 ohm source into RFIN and 50 ohm on RFOUT, the emf stepped through fixed available
+* powers at zero crossings so that the bias carries over, as in a CW power sweep; the last 4 periods of each level
+* give the output fundamental, written with the available power to p1db_sweep.txt for the post step
+* Q1's base bias follows the rectified drive through R_B and C_BYP in about 40 periods, so a level from -16 dBm up
+* holds 100 periods; at tt that reads 0.04 dB above a 200-period sweep
+* trap stops on 'timestep too small' when a level of -1 to +5 dBm starts from rest, so gear is used
 
 .option method=gear
 .param f0=12e9 per={1/f0}
 
 Vsupply vcc 0 {vdd}
 
-* available power in dBm: -30 -29 -28 for the small-signal gain, -24 -20, then 1 dB steps from -16 to -2 dBm, 5.5 dB
-* past the 1 dB point at tt (-7.5 dBm; the other corners tried come lower) and 4 dB past the row's -6 dBm; at
-* ff_bbb_m40 and ff_wwb_m40 the transient stops on 'timestep too small' in Q1 at 0 and +2 dBm
-* a line a level: the start of its window and its end, in periods, then the next level 1 ps later
+* available power in dBm: -30 to -28 for the small-signal gain, -24, -20, then 1 dB steps from -16 to -2 dBm
+* (at ff_bbb_m40 and ff_wwb_m40 the transient stops on 'timestep too small' in Q1 at 0 and +2 dBm)
+* a line a level: its window's start and end in periods, then the next level 1 ps later
 Vlev lev 0 pwl(
 + 0 -30
 + {12*per} -30 {16*per} -30 {16*per+1p} -29

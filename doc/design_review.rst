@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the first review of the architecture (Design review of the architecture) to its failing case, the fix taken into the design and the bench that covers it. The first review was made by reading the architecture (heslopecells architecture), by hand calculation and by small ngspice runs of single npn13G2 devices, as its introduction states. Findings R5 and R6 also quote a sampled study of filter (d) networks and one five-HBT transient. The equalizer schematic and its sp, noise, op and soa benches now exist, and the equalizer sign-off run of commit 57f1159 (`signoff run signoff/equalizer.toml`, 35 corners and 40 samples at tt, on the schematic) covers R1, R2, R4, R5, R7, S5, N1 and N2 as each row says. Its figures are in the Equalizer document. The rows still name their pending rows, because the layout is not drawn and every equalizer row stays pending until it is.
+This table follows each finding of the first review of the architecture (Design review of the architecture) to its failing case, the fix taken into the design and the bench that covers it. The first review was made by reading the architecture (heslopecells architecture), by hand calculation and by small ngspice runs of single npn13G2 devices, as its introduction states. Findings R5 and R6 also quote a sampled study of filter (d) networks and one five-HBT transient. The equalizer schematic with its slope trim, and its sp, trim, noise, op, soa and p1db benches, now exist. The equalizer sign-off run of commit RUNHASH (`signoff run signoff/equalizer.toml`, 35 corners and 40 samples at tt, on the schematic) covers R1 to R5, R7, S1, S5, T1 to T5, N1 and N2 as each row says, and the run of commit 57f1159 covered the schematic before the trim existed. Figures are in the Equalizer document. The rows still name their pending rows, because the layout is not drawn and every equalizer row stays pending until it is.
 
 First review
 ------------
@@ -36,8 +36,8 @@ First review
      - V_B2 from 1.95 V to 2.25 V changes the 12 to 8 GHz gain difference by 0.01 dB (0.002 dB/GHz) at −40, 27 and 85 °C, because C_JC is flat (mc = 0.12) and f_T moves by 1 %. The slope search would read the same at all 16 codes.
      - high
      - The trim acts through an sg13_lv pmos varactor from node X to the bypassed base of Q2, biased by V_CB2, or by steering Q2's current. A span of at least 0.3 dB/GHz that rises monotonically with the code is shown on the schematic before sizing is frozen, and span and monotonicity are margins of the sizing objective.
-     - The trim bench at codes 0 to 15 at tt and two extremes before sizing, then at 35 corners. Monotonicity has no row, so review:R3 carries it.
-     - Trim DAC, trim bench and Optuna study. Held by review:R3, brief:cell:trim_dac, brief:sizing:optuna and equalizer:spec:trim_span (a stretch row).
+     - The trim bench (the sp deck at codes 0 to 15, read by the trim post step) at 35 corners in the run of commit RUNHASH: the slope rises at every step at every corner, the span is at least 0.349 dB/GHz (ss_bww_m40) and the smallest step 0.0033 dB/GHz (ss_bwb_m40, code 15). `signoff sim signoff/equalizer.toml trim --samples 40` at commit RUNHASH gives spans of 0.387 to 0.536 dB/GHz and a smallest step of 0.0041 dB/GHz over 40 samples at tt. test_code_0_slope_against_a_run_with_the_code_forced compares the swept code 0 with a run that holds code 0 from the start.
+     - Twelve-unit varactor bank and trim DAC on the schematic. Span and monotonicity are not yet margins of the sizing objective, so review:R3 stays with brief:sizing:optuna.
    * - R4
      - One series resonator cannot match 8 to 12 GHz
      - Q1 (Nx = 8, 10 mA) shows 55 − j235 Ω at 8 GHz and 45 − j158 Ω at 12 GHz. L_B tuned at 12 GHz gives S11 = −2.4 dB at 8 GHz. Centred at 9.8 GHz it gives −4.9 dB and −4.7 dB at the band edges.
@@ -50,8 +50,8 @@ First review
      - By equation (4) of the reference paper (Active Positive Sloped Equalizer for X-Band SiGe BiCMOS Phased Array Applications), C_M/4 deepens the low-band loss and raises the slope. Over 2,739 sampled filter (d) networks it never took the slope below 0.7 dB/GHz but cut S21 at 12 GHz by a median 12.9 dB. R_F∥3R_M ≤ 75 Ω, so tripling R_M failed S22 in 39 % and the slope in 13 % of them. signoff fails a fault that is not caught, so CI could never pass.
      - high
      - The rows a fault fails are found on the sized netlist before its fault entry is written. A named row that does not fail is listed as a miss with its reason, and the design is never weakened to catch it.
-     - Each patch applied to the hand-sized schematic at 35 corners, with every row run on the patched schematic at commit e3feca9, whose netlist values are those of commit 57f1159. R_M tripled fails s22 (−9.23 dB at ss_wwb_m40) and no other row, with the slope at least 1.61 dB/GHz. C_M at a quarter fails s21_12g (−0.96 dB at ss_bbw_85), s22 (−4.60 dB at ss_bwb_m40) and their two mismatch rows, with the slope at least 2.34 dB/GHz, as equation (4) predicts. The fault entries r_m_tripled, c_m_quarter_s21, c_m_quarter_s22, c_m_quarter_s21_mc and c_m_quarter_s22_mc of the equalizer's sign-off each fail their row.
-     - Equalizer schematic. The slope is a listed miss for both faults, and the rows are found again on the sized netlist. Held by review:R5 and brief:fault:bypass_open.
+     - Each patch applied to the schematic at 35 corners, with every row run on the patched schematic of commit 5b2677b, whose netlist is that of commit RUNHASH. R_M tripled (82.3 Ω to 246.9 Ω) fails no row: S22 is at most −10.95 dB (ss_wwb_m40) and the slope at least 1.25 dB/GHz. On the schematic of commit 57f1159, with ten varactor units, it failed s22. C_M at a quarter fails s21_12g (−0.77 dB at ss_bbw_85), s22 (−4.64 dB at ss_bbw_m40) and their two mismatch rows, with the slope at least 2.20 dB/GHz, as equation (4) predicts. The fault entries c_m_quarter_s21, c_m_quarter_s22, c_m_quarter_s21_mc and c_m_quarter_s22_mc each fail their row in the run of commit RUNHASH.
+     - Equalizer schematic. The slope is a listed miss for both faults, and R_M tripled a listed miss for every row, to be found again on the sized netlist. Held by review:R5, brief:fault:r_m_tripled and brief:fault:bypass_open.
    * - R6
      - The detected-ratio comparison is swamped by pedestal, law and temperature
      - With detectors on 2.5 V the emitters must rest at 0.9 V or more to keep V_CE ≤ 1.6 V, outside the input range of the 1.2 V comparator. A fixed divider needs k ≈ 0.99, so each mV of error moves the threshold by 0.08 dB/GHz. The threshold moves to 0.59 dB/GHz at −40 °C, 0.79 dB/GHz at 85 °C and 0.60 dB/GHz for a tone 1 dB high. Pedestal mismatch of about 3.7 mV (σ) is ten codes of offset trim, and a trim with shorted inputs never sees it.
@@ -88,8 +88,8 @@ The five cases below come from a second review of the architecture and the speci
      - With the emitter of the DAC cascode at about 0.6 V, its V_CE is 2.4 V − 0.6 V = 1.8 V at code 0 and 2.15 V − 0.6 V = 1.55 V at code 8, against the 1.6 V row. A linear DAC from 2.4 V to 1.9 V puts code 8 at 2.4 − 8 · 0.5/15 = 2.13 V (1.53 V), which agrees. Q2 has the same gap at the other end, at 2.5 − 1.9 + 0.95 = 1.55 V at code 15 and 27 °C (0.95 V is the V_BE implied by the planned 1.3 V at code 8). At about −2 mV/K of V_BE that reaches 1.68 V at −40 °C.
      - Yes. The binding rows are measured at code 8 (heslopecells architecture, Slope trim), and the varactor retunes node X at every code, so mu has the same gap.
      - The soa bench reports vce_max_v and lv_max_v, and the sp bench reports mu_min, as the worst over codes 0 to 15 at every corner. The cal bench also checks S21, S11 and S22 at the code the search chose.
-     - not built yet
-     - equalizer:spec:vce, equalizer:spec:lv_voltage and equalizer:spec:mu until the soa and sp benches exist, brief:cell:trim_dac, review:R3, and calibration:spec:\* for the cal bench.
+     - built, but for the cal bench
+     - The soa and sp benches report the worst over codes 0 to 15. In the run of commit RUNHASH V_CE is at most 1.569 V (Q2 at code 0, ss_bww_85), the largest sg13_lv voltage 1.236 V (the OTA pair's drain to source at code 15, ss_bww_m40) and μ at least 1.048 (ss_wbw_85). Held by equalizer:spec:vce, equalizer:spec:lv_voltage and equalizer:spec:mu until the layout exists, and by calibration:spec:\* for the cal bench.
    * - S2
      - The extracted netlist has no wire inductance
      - At 0.7 nH/mm, 200 µm adds 0.14 nH to L_M = 0.5 nH, so a 10 GHz resonance moves to 10 GHz · √(0.5/0.64) = 8.8 GHz. L_E = 50 Ω/(2π · 300 GHz) = 26.5 pH, and 50 µm of ground wire adds 0.7 nH/mm · 0.05 mm = 35 pH, which puts the real part of the input near 2π · 300 GHz · 61.5 pH = 116 Ω. The straight-bar formula for a wire 10 µm wide and 2 µm thick gives 0.16 nH for 200 µm (8.7 GHz) and 27 pH for 50 µm, which is lower per length on the short wire but still as large as L_E.
@@ -140,6 +140,46 @@ Found while writing this table
      - The comparator's trim range and step are sized against the 3σ pedestal and comparator offset over 40 samples, and offset.converged is run over the same samples.
      - still open
      - brief:cell:comparator and calibration:spec:\*.
+
+Trim review
+-----------
+
+The slope trim section of the architecture was rewritten after R3, and its fixes were read against the rest of the plan (Design review of the architecture, the slope trim findings). The table names the bench and the run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 22 34
+
+   * - ID
+     - Finding
+     - Failing case
+     - Fix in the design
+     - Test or run
+   * - T1
+     - The pmos varactor's authority exists only in the kit's non-RF model
+     - In accumulation, rfmode = 1 gives 78.7 to 72.0 fF at Q 2.4 where the default model gives 206 to 293 fF, and the trim runs backwards.
+     - Every MOS device on an RF node carries rfmode = 1. The varactor is an sg13_lv pmos in inversion, drain and source on X, gate on Q2's bypassed base, well on VCC.
+     - test_varactor checks C and Q of one unit at 12 GHz and V_GS = −0.4 V from ac against Y11 from sp (32.32 fF, Q 7.56 at tt), and 27.85 fF and 39.04 fF at 0 and −0.7 V. The trim bench runs the bank on the RF model at 35 corners in the run of commit RUNHASH.
+   * - T2
+     - A V_BE-referenced DAC current moves the window the wrong way
+     - Set at 27 °C, the top of the window reaches Q2's V_CE of 1.71 V at −40 °C.
+     - The DAC sets Q2's emitter voltage by resistor ratios and its current, and the loop senses Q2 itself, so V_CE2 does not depend on a V_BE.
+     - The soa bench over codes 0 to 15 at every corner in the run of commit RUNHASH: V_CE of Q2 at code 0 is 1.538 V at tt and at most 1.569 V over the 17 corners at 85 °C and the 17 at −40 °C.
+   * - T3
+     - The margin at the extreme code is smaller than the corner terms
+     - Q2's V_BE, its base current through the DAC resistor and the reference add 44 mV at ss_www_85.
+     - The extreme code is set from the worst corner, and Q2's base current comes from the OTA's output, not through the DAC's resistors.
+     - vce row in the run of commit RUNHASH: 1.569 V at ss_bww_85, code 0, where Q2's base current is 50 µA, against 1.538 V at tt. 31 mV of margin remains.
+   * - T4
+     - No window limited by V_CB2 gives 0.3 dB/GHz at −40 °C
+     - The top of V_CB2 at −40 °C is 0.63 to 0.67 V, which cut the accumulation varactor's change to about 0.2 dB/GHz.
+     - The inversion-mode varactor has its steep part inside the window at every temperature, and the bank has twelve units.
+     - The trim bench at the 17 corners at −40 °C in the run of commit RUNHASH: the span is at least 0.349 dB/GHz (ss_bww_m40).
+   * - T5
+     - The kit's svaricap cannot be simulated hot
+     - Every AC analysis of sg13_hv_svaricap returns NaN above about 52 °C.
+     - The svaricap is not used.
+     - The trim bench at the 17 corners at 85 °C in the run of commit RUNHASH: the span is at least 0.384 dB/GHz (ss_bww_85), every figure finite.
 
 Findings of the probes
 ----------------------
