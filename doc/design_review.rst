@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the first review of the architecture (Design review of the architecture) to its failing case, the fix taken into the design and the bench that covers it. The first review was made by reading the architecture (heslopecells architecture), by hand calculation and by small ngspice runs of single npn13G2 devices, as its introduction states. Findings R5 and R6 also quote a sampled study of filter (d) networks and one five-HBT transient. The equalizer schematic with its slope trim, and its sp, trim, noise, op, soa and p1db benches, now exist. The equalizer sign-off run of commit RUNHASH (`signoff run signoff/equalizer.toml`, 35 corners and 40 samples at tt, on the schematic) covers R1 to R5, R7, S1, S5, T1 to T5, N1 and N2 as each row says, and the run of commit 57f1159 covered the schematic before the trim existed. Figures are in the Equalizer document. The rows still name their pending rows, because the layout is not drawn and every equalizer row stays pending until it is.
+This table follows each finding of the first review of the architecture (Design review of the architecture) to its failing case, the fix taken into the design and the bench that covers it. The first review was made by reading the architecture (heslopecells architecture), by hand calculation and by small ngspice runs of single npn13G2 devices, as its introduction states. Findings R5 and R6 also quote a sampled study of filter (d) networks and one five-HBT transient. The equalizer schematic with its slope trim, and its sp, trim, noise, op, soa and p1db benches, now exist. The equalizer sign-off run of commit bae57ce (`signoff run signoff/equalizer.toml`, 35 corners and 40 samples at tt, on the schematic) covers R1 to R5, R7, S1, S5, T1 to T5, N1 and N2 as each row says, and the run of commit 57f1159 covered the schematic before the trim existed. Figures are in the Equalizer document. The rows still name their pending rows, because the layout is not drawn and every equalizer row stays pending until it is.
 
 First review
 ------------
@@ -22,35 +22,35 @@ First review
      - With S21 and S12 near zero, μ ≈ 1/\|S22\|. RFOUT then sees only C_M and the R_F, L_F, C_F branch. With R_F = 70 Ω and C_F = 0.4 pF, 1/\|S22\| − 1 ≈ 100 R_F (ωC_F)² = 4.4e-4, below the 1.001 row.
      - high
      - A shunt rppd of about 2 kΩ from RFOUT to VSS, which costs about 1 Ω of in-band output resistance.
-     - The sp bench prints mu_0g1 and s22_0g1_db, μ and \|S22\| at 0.1 GHz, at every corner. In the run of commit 57f1159 the least μ of the band lies at 0.1 GHz at every corner and runs from 1.048 (ss_wbw_85) to 1.059, with the 1.98 kΩ shunt. The unit test test_mu_at_100_mhz_with_and_without_the_shunt checks the hand bound on the output network study's equalizer, and test_mu_of_a_unilateral_two_port_is_one_over_s22 checks μ = 1/\|S22\| for a two-port with S12 = 0.
-     - Covered on the schematic by the equalizer sign-off run of commit 57f1159. Held by equalizer:spec:mu until the layout exists and the trim DAC gives the worst over codes 0 to 15.
+     - The sp bench prints mu_0g1 and s22_0g1_db, μ and \|S22\| at 0.1 GHz, at every corner. In the run of commit bae57ce the least μ of the band, the worst over codes 0 to 15, lies at 0.1 GHz at every corner and runs from 1.048 (ss_wbw_85) to 1.059, with the 1.98 kΩ shunt. The unit test test_mu_at_100_mhz_with_and_without_the_shunt checks the hand bound on the output network study's equalizer, and test_mu_of_a_unilateral_two_port_is_one_over_s22 checks μ = 1/\|S22\| for a two-port with S12 = 0.
+     - Covered on the schematic by the equalizer sign-off run of commit bae57ce. Held by equalizer:spec:mu until the layout exists.
    * - R2
      - Q1 bias cannot be built and depends on β
      - An nmos mirror cannot push current into a grounded npn diode, and 1:16 onto Nx = 8 needs half an emitter. β runs from about 220 to 1900, so a 2 kΩ to 4.5 kΩ base feed moves I_C1 from 5.3 mA (wcs, 85 °C) to 8.7 mA (bcs, −40 °C), or draws 17.5 mA at the cold bcs corners if sized at tt.
      - high
      - An Nx = 1 reference at 1:8 with 8 · R_B in its base lead, or an active loop on the core current. The reference is pushed from VCC by a cascoded sg13_lv pmos mirror.
-     - The op bench prints ic1_error_pct against the 11.6 mA design value and ivcc_ma at every corner and sample. In the run of commit 57f1159 the supply current is at most 14.47 mA (ff_bwb_m40) and 14.45 mA over 40 samples, under the 16 mA row, but I_C1 runs from −16.3 % (ss_www_85) to +14.3 % (ff_bwb_m40) over the corners and from −26.6 % to +15.4 % (σ 6.9 %) over the samples. The rppd reference resistor sets the corner spread and the kit's 10 % area spread of the one-emitter reference the sample spread.
+     - The op bench prints ic1_error_pct against the 11.6 mA design value and ivcc_ma at every corner and sample. In the run of commit bae57ce the supply current is at most 14.67 mA (ff_bwb_m40) and 14.38 mA over 40 samples, under the 16 mA row, but I_C1 runs from −16.5 % (ss_wbw_85) to +15.2 % (ff_bwb_m40) over the corners and from −16.9 % to +14.0 % (σ 8.0 %) over the samples. The rppd reference resistor sets the corner spread and the kit's 10 % area spread of the one-emitter reference the sample spread.
      - Equalizer schematic (Nx = 1 reference at 1:20 with 20 R_B in its base, cascoded pmos mirror) and op bench. Not met: held by review:R2, with equalizer:spec:supply_current until the layout exists.
    * - R3
      - Cascode base voltage has no authority over the slope
      - V_B2 from 1.95 V to 2.25 V changes the 12 to 8 GHz gain difference by 0.01 dB (0.002 dB/GHz) at −40, 27 and 85 °C, because C_JC is flat (mc = 0.12) and f_T moves by 1 %. The slope search would read the same at all 16 codes.
      - high
      - The trim acts through an sg13_lv pmos varactor from node X to the bypassed base of Q2, biased by V_CB2, or by steering Q2's current. A span of at least 0.3 dB/GHz that rises monotonically with the code is shown on the schematic before sizing is frozen, and span and monotonicity are margins of the sizing objective.
-     - The trim bench (the sp deck at codes 0 to 15, read by the trim post step) at 35 corners in the run of commit RUNHASH: the slope rises at every step at every corner, the span is at least 0.349 dB/GHz (ss_bww_m40) and the smallest step 0.0033 dB/GHz (ss_bwb_m40, code 15). `signoff sim signoff/equalizer.toml trim --samples 40` at commit RUNHASH gives spans of 0.387 to 0.536 dB/GHz and a smallest step of 0.0041 dB/GHz over 40 samples at tt. test_code_0_slope_against_a_run_with_the_code_forced compares the swept code 0 with a run that holds code 0 from the start.
+     - The trim bench (the sp deck at codes 0 to 15, read by the trim post step) at 35 corners in the run of commit bae57ce: the slope rises at every step at every corner, the span is at least 0.349 dB/GHz (ss_bww_m40) and the smallest step 0.0033 dB/GHz (ss_bwb_m40, code 15). `signoff sim signoff/equalizer.toml trim --samples 40` at commit bae57ce gives spans of 0.387 to 0.536 dB/GHz and a smallest step of 0.0041 dB/GHz over 40 samples at tt. test_code_0_slope_against_a_run_with_the_code_forced compares the swept code 0 with a run that holds code 0 from the start.
      - Twelve-unit varactor bank and trim DAC on the schematic. Span and monotonicity are not yet margins of the sizing objective, so review:R3 stays with brief:sizing:optuna.
    * - R4
      - One series resonator cannot match 8 to 12 GHz
      - Q1 (Nx = 8, 10 mA) shows 55 − j235 Ω at 8 GHz and 45 − j158 Ω at 12 GHz. L_B tuned at 12 GHz gives S11 = −2.4 dB at 8 GHz. Centred at 9.8 GHz it gives −4.9 dB and −4.7 dB at the band edges.
      - high
      - A double-tuned input with series L_B and a shunt L_CH that also carries the bias. The emitter count is chosen for a low input Q.
-     - The s11 row of the sp bench on the schematic at 35 corners and 40 samples. In the run of commit 57f1159 S11 is at most −12.52 dB (ss_bwb_m40) over the corners and −15.28 dB over the samples, with L_CH 1.37 nH, L_B 1.24 nH, C_IN 437 fF and L_E 93 pH.
-     - Covered on the schematic by the equalizer sign-off run of commit 57f1159. Held by equalizer:spec:s11 until the layout exists.
+     - The s11 row of the sp bench on the schematic at 35 corners and 40 samples. In the run of commit bae57ce S11 is at most −12.79 dB (ss_bwb_m40) over the corners and −15.95 dB over the samples, with L_CH 1.37 nH, L_B 1.24 nH, C_IN 437 fF and L_E 93 pH.
+     - Covered on the schematic by the equalizer sign-off run of commit bae57ce. Held by equalizer:spec:s11 until the layout exists.
    * - R5
      - Planted faults may not fail the rows the specification names
      - By equation (4) of the reference paper (Active Positive Sloped Equalizer for X-Band SiGe BiCMOS Phased Array Applications), C_M/4 deepens the low-band loss and raises the slope. Over 2,739 sampled filter (d) networks it never took the slope below 0.7 dB/GHz but cut S21 at 12 GHz by a median 12.9 dB. R_F∥3R_M ≤ 75 Ω, so tripling R_M failed S22 in 39 % and the slope in 13 % of them. signoff fails a fault that is not caught, so CI could never pass.
      - high
      - The rows a fault fails are found on the sized netlist before its fault entry is written. A named row that does not fail is listed as a miss with its reason, and the design is never weakened to catch it.
-     - Each patch applied to the schematic at 35 corners, with every row run on the patched schematic of commit 5b2677b, whose netlist is that of commit RUNHASH. R_M tripled (82.3 Ω to 246.9 Ω) fails no row: S22 is at most −10.95 dB (ss_wwb_m40) and the slope at least 1.25 dB/GHz. On the schematic of commit 57f1159, with ten varactor units, it failed s22. C_M at a quarter fails s21_12g (−0.77 dB at ss_bbw_85), s22 (−4.64 dB at ss_bbw_m40) and their two mismatch rows, with the slope at least 2.20 dB/GHz, as equation (4) predicts. The fault entries c_m_quarter_s21, c_m_quarter_s22, c_m_quarter_s21_mc and c_m_quarter_s22_mc each fail their row in the run of commit RUNHASH.
+     - Each patch applied to the schematic at 35 corners, with every row run on the patched schematic of commit 5b2677b, whose netlist is that of commit bae57ce. R_M tripled (82.3 Ω to 246.9 Ω) fails no row: S22 is at most −10.95 dB (ss_wwb_m40) and the slope at least 1.25 dB/GHz. On the schematic of commit 57f1159, with ten varactor units, it failed s22. C_M at a quarter fails s21_12g (−0.77 dB at ss_bbw_85), s22 (−4.64 dB at ss_bbw_m40) and their two mismatch rows, with the slope at least 2.20 dB/GHz, as equation (4) predicts. The fault entries c_m_quarter_s21, c_m_quarter_s22, c_m_quarter_s21_mc and c_m_quarter_s22_mc each fail their row in the run of commit bae57ce.
      - Equalizer schematic. The slope is a listed miss for both faults, and R_M tripled a listed miss for every row, to be found again on the sized netlist. Held by review:R5, brief:fault:r_m_tripled and brief:fault:bypass_open.
    * - R6
      - The detected-ratio comparison is swamped by pedestal, law and temperature
@@ -64,8 +64,8 @@ First review
      - A tap load of 116 fF (0.2 dB of loss) reflects \|Γ\| = 0.21 at RFOUT, two thirds of the S22 row, while the taps sat in the neighbour cell.
      - medium
      - The taps are placed inside the equalizer cell with at most 27 fF in total (\|ΔΓ\| ≤ 0.05).
-     - The sp, noise, op and soa benches load TAP8 and TAP12, each behind its 37.9 fF tap capacitor, with 13.5 fF and 1 MΩ, half of the detector budget, at 35 corners. In the run of commit 57f1159 S22 is at most −11.88 dB (ss_wwb_m40).
-     - Covered on the schematic by the equalizer sign-off run of commit 57f1159. Held by equalizer:spec:s22 until the layout exists, and by brief:cell:detector until the detector inputs replace the half-budget loads.
+     - The sp, noise, op and soa benches load TAP8 and TAP12, each behind its 37.9 fF tap capacitor, with 13.5 fF and 1 MΩ, half of the detector budget, at 35 corners. In the run of commit bae57ce S22 is at most −12.88 dB (ff_bbw_85).
+     - Covered on the schematic by the equalizer sign-off run of commit bae57ce. Held by equalizer:spec:s22 until the layout exists, and by brief:cell:detector until the detector inputs replace the half-budget loads.
 
 Second review
 -------------
@@ -89,7 +89,7 @@ The five cases below come from a second review of the architecture and the speci
      - Yes. The binding rows are measured at code 8 (heslopecells architecture, Slope trim), and the varactor retunes node X at every code, so mu has the same gap.
      - The soa bench reports vce_max_v and lv_max_v, and the sp bench reports mu_min, as the worst over codes 0 to 15 at every corner. The cal bench also checks S21, S11 and S22 at the code the search chose.
      - built, but for the cal bench
-     - The soa and sp benches report the worst over codes 0 to 15. In the run of commit RUNHASH V_CE is at most 1.569 V (Q2 at code 0, ss_bww_85), the largest sg13_lv voltage 1.236 V (the OTA pair's drain to source at code 15, ss_bww_m40) and μ at least 1.048 (ss_wbw_85). Held by equalizer:spec:vce, equalizer:spec:lv_voltage and equalizer:spec:mu until the layout exists, and by calibration:spec:\* for the cal bench.
+     - The soa and sp benches report the worst over codes 0 to 15. In the run of commit bae57ce V_CE is at most 1.569 V (Q2 at code 0, ss_bww_85), the largest sg13_lv voltage 1.236 V (the OTA pair's drain to source at code 15, ss_bww_m40) and μ at least 1.048 (ss_wbw_85). Held by equalizer:spec:vce, equalizer:spec:lv_voltage and equalizer:spec:mu until the layout exists, and by calibration:spec:\* for the cal bench.
    * - S2
      - The extracted netlist has no wire inductance
      - At 0.7 nH/mm, 200 µm adds 0.14 nH to L_M = 0.5 nH, so a 10 GHz resonance moves to 10 GHz · √(0.5/0.64) = 8.8 GHz. L_E = 50 Ω/(2π · 300 GHz) = 26.5 pH, and 50 µm of ground wire adds 0.7 nH/mm · 0.05 mm = 35 pH, which puts the real part of the input near 2π · 300 GHz · 61.5 pH = 116 Ω. The straight-bar formula for a wire 10 µm wide and 2 µm thick gives 0.16 nH for 200 µm (8.7 GHz) and 27 pH for 50 µm, which is lower per length on the short wire but still as large as L_E.
@@ -117,7 +117,7 @@ The five cases below come from a second review of the architecture and the speci
      - Yes. The taps sit in the equalizer cell, but the detector transistors and their bias sit beyond TAP8 and TAP12 in the neighbour, so a bench with those ports open sees only the taps' own parasitics (heslopecells architecture, Equalizer).
      - Every equalizer bench connects the biased detector input circuits to TAP8 and TAP12, and their capacitance is counted in the 27 fF budget.
      - built
-     - Covered on the schematic by the equalizer sign-off run of commit 57f1159 with the half-budget loads. Held by equalizer:spec:s22 and brief:cell:detector.
+     - Covered on the schematic by the equalizer sign-off run of commit bae57ce with the half-budget loads. Held by equalizer:spec:s22 and brief:cell:detector.
 
 Found while writing this table
 ------------------------------
@@ -159,27 +159,27 @@ The slope trim section of the architecture was rewritten after R3, and its fixes
      - The pmos varactor's authority exists only in the kit's non-RF model
      - In accumulation, rfmode = 1 gives 78.7 to 72.0 fF at Q 2.4 where the default model gives 206 to 293 fF, and the trim runs backwards.
      - Every MOS device on an RF node carries rfmode = 1. The varactor is an sg13_lv pmos in inversion, drain and source on X, gate on Q2's bypassed base, well on VCC.
-     - test_varactor checks C and Q of one unit at 12 GHz and V_GS = −0.4 V from ac against Y11 from sp (32.32 fF, Q 7.56 at tt), and 27.85 fF and 39.04 fF at 0 and −0.7 V. The trim bench runs the bank on the RF model at 35 corners in the run of commit RUNHASH.
+     - test_varactor checks C and Q of one unit at 12 GHz and V_GS = −0.4 V from ac against Y11 from sp (32.32 fF, Q 7.56 at tt), and 27.85 fF and 39.04 fF at 0 and −0.7 V. The trim bench runs the bank on the RF model at 35 corners in the run of commit bae57ce.
    * - T2
      - A V_BE-referenced DAC current moves the window the wrong way
      - Set at 27 °C, the top of the window reaches Q2's V_CE of 1.71 V at −40 °C.
      - The DAC sets Q2's emitter voltage by resistor ratios and its current, and the loop senses Q2 itself, so V_CE2 does not depend on a V_BE.
-     - The soa bench over codes 0 to 15 at every corner in the run of commit RUNHASH: V_CE of Q2 at code 0 is 1.538 V at tt and at most 1.569 V over the 17 corners at 85 °C and the 17 at −40 °C.
+     - The soa bench over codes 0 to 15 at every corner in the run of commit bae57ce: V_CE of Q2 at code 0 is 1.538 V at tt and at most 1.569 V over the 17 corners at 85 °C and the 17 at −40 °C.
    * - T3
      - The margin at the extreme code is smaller than the corner terms
      - Q2's V_BE, its base current through the DAC resistor and the reference add 44 mV at ss_www_85.
      - The extreme code is set from the worst corner, and Q2's base current comes from the OTA's output, not through the DAC's resistors.
-     - vce row in the run of commit RUNHASH: 1.569 V at ss_bww_85, code 0, where Q2's base current is 50 µA, against 1.538 V at tt. 31 mV of margin remains.
+     - vce row in the run of commit bae57ce: 1.569 V at ss_bww_85, code 0, where Q2's base current is 50 µA, against 1.538 V at tt. 31 mV of margin remains.
    * - T4
      - No window limited by V_CB2 gives 0.3 dB/GHz at −40 °C
      - The top of V_CB2 at −40 °C is 0.63 to 0.67 V, which cut the accumulation varactor's change to about 0.2 dB/GHz.
      - The inversion-mode varactor has its steep part inside the window at every temperature, and the bank has twelve units.
-     - The trim bench at the 17 corners at −40 °C in the run of commit RUNHASH: the span is at least 0.349 dB/GHz (ss_bww_m40).
+     - The trim bench at the 17 corners at −40 °C in the run of commit bae57ce: the span is at least 0.349 dB/GHz (ss_bww_m40).
    * - T5
      - The kit's svaricap cannot be simulated hot
      - Every AC analysis of sg13_hv_svaricap returns NaN above about 52 °C.
      - The svaricap is not used.
-     - The trim bench at the 17 corners at 85 °C in the run of commit RUNHASH: the span is at least 0.384 dB/GHz (ss_bww_85), every figure finite.
+     - The trim bench at the 17 corners at 85 °C in the run of commit bae57ce: the span is at least 0.384 dB/GHz (ss_bww_85), every figure finite.
 
 Findings of the probes
 ----------------------
@@ -199,10 +199,10 @@ Two findings came from the probes of the fixes on a tt test schematic (Design re
      - The noise figure is referred to the wrong temperature
      - ngspice refers the source's noise to the circuit temperature, so a 3 dB resistive pad reads 3.00 dB at −40, 27 and 85 °C, where the standard figure at 85 °C is 3.49 dB.
      - The noise post step reports F = 1 + (F_ngspice − 1) · T / 290 K.
-     - test_nf_of_a_resistive_pad runs a pad through ngspice's noise analysis and the post step at 85 °C and −40 °C. The noise bench in the run of commit 57f1159 reports nf_12g_db referred to 290 K at 35 corners and 40 samples.
+     - test_nf_of_a_resistive_pad runs a pad through ngspice's noise analysis and the post step at 85 °C and −40 °C. The noise bench in the run of commit bae57ce reports nf_12g_db referred to 290 K at 35 corners and 40 samples.
    * - N2
      - A resistive input match leaves no noise margin when hot
      - A 65 Ω resistor in series with L_CH gave NF at 12 GHz of 4.94 dB at hbt wcs and 85 °C, against the 4.5 dB row.
      - A lossless double-tuned match with L_CH on the source side of L_B.
-     - In the run of commit 57f1159 NF at 12 GHz is at most 2.60 dB (ff_bww_85, an 85 °C corner) over the 35 corners and 1.69 dB over the 40 samples. Held by equalizer:spec:nf_12g until the layout exists.
+     - In the run of commit bae57ce NF at 12 GHz is at most 2.63 dB (ff_bww_85, an 85 °C corner) over the 35 corners and 1.70 dB over the 40 samples. Held by equalizer:spec:nf_12g until the layout exists.
 

@@ -199,9 +199,9 @@ The varactor bank sets the slope. Its twelve units are sg13_lv pmos devices in i
 
 The code sets Q2's emitter voltage. An OTA drives Q2's base and holds the tap of the divider R_S1, R_S2 on Q2's emitter at the 0.899 V reference of R_RA and R_RB. The DAC pulls its current from the same tap, so Q2's emitter sits at 0.940 V + R_S1 I_DAC. Q2's collector is at VCC through L_M, so V_CE2 is VCC less that, set by resistor ratios and the DAC current alone and not by any V_BE. The loop senses Q2 itself, so V_B2 is the emitter voltage plus Q2's V_BE at its own current density, and Q2's base current comes from the OTA's output rather than through a resistor of the DAC (design review T2 and T3). The architecture's separate replica of Q2 at the same current density would draw 1.16 mA, more than the 1 mA that the plan allows the DAC and its loop.
 
-The DAC is the signed-off nmos mirror 2:1:2:4:8 with units of w 4, l 2 µm, cascoded. The chain R_DR, R_DG, R_DC from VCC feeds its input with about 22 µA, so a unit carries about 11 µA, and gives the cascode gate (dvb) and the isolator's gate (dvg). Each output runs through a bit switch, gated by its TRIM bit, to node dq, and the isolator carries the sum to the tap. The isolator holds dq under 0.9 V, so no open switch sees more than 1.32 V between drain and gate. The OTA is an nmos pair with a pmos mirror load and a tail of twenty DAC units. The drain resistors R_DL and R_DD keep the pair's drain to source voltage under the sg13_lv rating, and C_B2 is the loop's dominant pole. In a tt transient probe (not a bench), a code step from 7 to 8 settled within 40 ns without ringing.
+The DAC is the signed-off nmos mirror 2:1:2:4:8 with units of w 4, l 2 µm, cascoded. The chain R_DR, R_DG, R_DC from VCC feeds its input with about 22 µA, so a unit carries about 11 µA, and gives the cascode gate (dvb) and the isolator's gate (dvg). Each output runs through a bit switch, gated by its TRIM bit, to node dq, and the isolator carries the sum to the tap. The isolator holds dq under 0.9 V, so no open switch sees more than 1.32 V between drain and gate. The OTA is an nmos pair with a pmos mirror load and a tail of twenty DAC units. The drain resistors R_DL and R_DD keep the pair's drain to source voltage under the sg13_lv rating, and C_B2 is the loop's dominant pole. After a code step from 7 to 8 at tt, Q2's V_CE rises by 7.5 mV during the bit change and is within 3 mV of its final value 40 ns later (test_code_step_from_7_to_8_settles).
 
-V_CE2 falls by 32.4 mV a code, from 1.538 V at code 0 to 1.052 V at code 15 at tt. By hand, 11 µA through R_S1 is 35 mV, and the OTA's tap drifts down by 37 mV from code 0 to code 15 as its output device nears the triode region, which takes 2.6 mV off each step. Code 0 is the highest V_CE2 and is set from the worst corner: 1.569 V at ss_bww_85, where Q2's 50 µA of base current loads the OTA (design review T3). Code 15 leaves the OTA's output pmos 0.10 V of V_SD at ff_bww_m40.
+In the run of commit bae57ce, V_CE2 falls by 32.4 mV a code, from 1.538 V at code 0 to 1.052 V at code 15 at tt. By hand, 11 µA through R_S1 is 35 mV, and the OTA's tap drifts down by 37 mV from code 0 to code 15 as its output device nears the triode region, which takes 2.6 mV off each step. Code 0 is the highest V_CE2 and is set from the worst corner: 1.569 V at ss_bww_85, where Q2's 50 µA of base current loads the OTA (design review T3). At code 15 the OTA's output pmos has only V_CB2 across it, least at the ff corners at −40 °C, and the loop still holds V_CE2 within 6 mV of its tt value there.
 
 .. list-table::
    :header-rows: 1
@@ -275,17 +275,17 @@ V_CE2 falls by 32.4 mV a code, from 1.538 V at code 0 to 1.052 V at code 15 at t
      - 1.669 dB/GHz
      - 1.392 dB/GHz
 
-The slope rises at every step at every corner. The table gives the trim bench at tt and at ss_bww_m40, the corner of least span, where the MOSlv ss threshold puts the varactor's transition near the top of the window. V_CE2 is printed by the same deck at each code. The span is least at the ss corners at −40 °C, because the varactor's transition moves to a larger V_CB2 there and reaches the top of the window, and the smallest step is the last, where the transition is spent.
+In the run of commit bae57ce the slope rises at every step at every corner. The span runs from 0.349 dB/GHz (ss_bww_m40) to 0.513 dB/GHz, the smallest step is 0.0033 dB/GHz (ss_bwb_m40, code 14 to 15) and the largest 0.089 dB/GHz. The slope at code 15, which the calibration needs above its target and guard band, is at least 1.332 dB/GHz (ff_bww_85). Over 40 samples at tt (`signoff sim signoff/equalizer.toml trim --samples 40` at the same commit) the span runs from 0.387 to 0.536 dB/GHz and the smallest step is 0.0041 dB/GHz (code 14 to 15). The table gives the trim bench at tt and at ss_bww_m40, the corner of least span, where the MOSlv ss threshold puts the varactor's transition near the top of the window. V_CE2 is printed by the same deck at each code. The span is least at the ss corners at −40 °C, because the varactor's transition moves to a larger V_CB2 there and reaches the top of the window, and the smallest step is the last, where the transition is spent.
 
 Sizing
 ------
 
-The output network started from the notch form of the output network study (Output network study). The input and the output were then sized apart, because the cascode isolates them. The simulated two-port of the core (the input network and the cascode with the varactor bank, port 2 at X) at all 35 corners was cascaded in Python with the π-models of the inductor sets and the ideal values of the capacitors and resistors, scaled by the res and cap corners. A Nelder-Mead search maximised the worst normalised margin of the s11, s21_12g, slope, s22 and mu rows over the 35 corners, first for C_IN with L_CH and L_B (inductor d as a continuous size, rounded to whole um), then for R_M, C_M, R_F and C_F at a few choices of L_M and L_F. The cascade agreed with the full netlist within 0.05 dB of S21 at 8 and 12 GHz at tt. The search scripts were scratch work and are not in the repository, so these sizes are a hand sizing, and the Optuna study replaces them.
+The output network started from the notch form of the output network study (Output network study). The input and the output were then sized apart, because the cascode isolates them. The simulated two-port of the core (the input network and the cascode with the varactor bank, port 2 at X) at all 35 corners was cascaded in Python with the π-models of the inductor sets and the ideal values of the capacitors and resistors, scaled by the res and cap corners. A Nelder-Mead search maximised the worst normalised margin of the s11, s21_12g, slope, s22 and mu rows over the 35 corners, first for C_IN with L_CH and L_B (inductor d as a continuous size, rounded to whole um), then for R_M, C_M, R_F and C_F at a few choices of L_M and L_F. The cascade agreed with the full netlist within 0.05 dB of S21 at 8 and 12 GHz at tt. The search scripts were scratch work and are not in the repository, so these sizes are a hand sizing, and the Optuna study replaces them. The search ran with ten varactor units. The trim DAC came later, and the bank was raised to twelve units for trim span at the ss corners at −40 °C without sizing the output network again.
 
 Operating point
 ---------------
 
-From the op bench at tt, 27 °C, code 8 in the equalizer sign-off run of commit 57f1159 (`signoff run signoff/equalizer.toml`).
+From the op bench at tt, 27 °C, code 8 in the equalizer sign-off run of commit bae57ce (`signoff run signoff/equalizer.toml`).
 
 .. list-table::
    :header-rows: 1
@@ -293,26 +293,26 @@ From the op bench at tt, 27 °C, code 8 in the equalizer sign-off run of commit 
    * - Quantity
      - Value
    * - supply current
-     - 12.41 mA
+     - 12.48 mA
    * - I_C1
-     - 11.34 mA (−2.2 % against 11.6 mA)
+     - 11.33 mA (−2.3 % against 11.6 mA)
    * - V_CE of Q1
-     - 1.219 V
+     - 1.209 V
    * - V_CE of Q2
-     - 1.266 V
+     - 1.276 V
    * - V_BE of Q1
      - 0.846 V
    * - V_B2
-     - 2.101 V
+     - 2.092 V
    * - bias node
      - 0.867 V
 
-By hand, the supply current is Q2's collector current (I_C1 less Q2's base current, 11.34 − 0.02 mA), plus five mirror units at their 145 µA design value (0.73 mA), plus the top of the divider, (2.5 − 2.10) V / 1.18 kΩ = 0.34 mA. That is 12.39 mA against the 12.41 mA simulated.
+By hand, the supply current is I_C1 (11.33 mA), plus the current of R_S1 into the DAC tap (0.013 mA through R_S2 and 8 × 11 µA at code 8, 0.10 mA in all), which Q2 carries with I_C1, plus five mirror units at their 145 µA design value (0.73 mA), the OTA's tail of twenty DAC units (0.22 mA), the DAC chain (0.02 mA) and the reference divider (2.5 V / 49.8 kΩ = 0.05 mA). Q2's base current leaves the OTA's output and returns through Q2's emitter, so it adds nothing. That is 12.45 mA against the 12.48 mA simulated.
 
 Results
 -------
 
-Every row of the specification is judged by `signoff run signoff/equalizer.toml` on the schematic, at the 35 corners (tt at 27 °C, tt at −40 and 85 °C, and every combination of the MOSlv, res, cap and hbt extremes at −40 and 85 °C) and over 40 mismatch samples at tt. The table gives the worst value of each binding row, where it falls and its margin, in the run of commit 57f1159. The layout is not drawn, so signoff counts every row as open, met on the schematic.
+Every row of the specification is judged by `signoff run signoff/equalizer.toml` on the schematic, at the 35 corners (tt at 27 °C, tt at −40 and 85 °C, and every combination of the MOSlv, res, cap and hbt extremes at −40 and 85 °C) and over 40 mismatch samples at tt. The gain, slope, match, noise and supply rows are taken at code 8, and mu, vce and lv_voltage are the worst over codes 0 to 15 (design review S1). The table gives the worst value of each row, where it falls and its margin, in the run of commit bae57ce. The layout is not drawn, so signoff counts every binding row as open, met on the schematic. The run took 15 minutes 20 seconds on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -326,40 +326,40 @@ Every row of the specification is judged by `signoff run signoff/equalizer.toml`
      - Margin
    * - s21_12g
      - at least 8 dB
-     - 9.95 dB
+     - 9.46 dB
      - ff_bbw_85
-     - 1.95 dB
-     - 12.25 dB
-     - 4.25 dB
+     - 1.46 dB
+     - 12.02 dB
+     - 4.02 dB
    * - slope
      - at least 0.7 dB/GHz
-     - 1.277 dB/GHz
+     - 1.038 dB/GHz
      - ff_bww_85
-     - 0.577 dB/GHz
-     - 1.648 dB/GHz
-     - 0.948 dB/GHz
+     - 0.338 dB/GHz
+     - 1.430 dB/GHz
+     - 0.730 dB/GHz
    * - s11
      - at most −10 dB
-     - −12.52 dB
+     - −12.79 dB
      - ss_bwb_m40
-     - 2.52 dB
-     - −15.28 dB
-     - 5.28 dB
+     - 2.79 dB
+     - −15.95 dB
+     - 5.95 dB
    * - s22
      - at most −10 dB
-     - −11.88 dB
-     - ss_wwb_m40
-     - 1.88 dB
-     - −13.31 dB
-     - 3.31 dB
+     - −12.88 dB
+     - ff_bbw_85
+     - 2.88 dB
+     - −15.16 dB
+     - 5.16 dB
    * - nf_12g
      - at most 4.5 dB
-     - 2.60 dB
+     - 2.63 dB
      - ff_bww_85
-     - 1.90 dB
-     - 1.69 dB
-     - 2.81 dB
-   * - mu
+     - 1.87 dB
+     - 1.70 dB
+     - 2.80 dB
+   * - mu, worst over codes 0 to 15
      - at least 1.001
      - 1.048
      - ss_wbw_85
@@ -368,29 +368,50 @@ Every row of the specification is judged by `signoff run signoff/equalizer.toml`
      - 0.051
    * - supply_current
      - at most 16 mA
-     - 14.47 mA
+     - 14.67 mA
      - ff_bwb_m40
-     - 1.53 mA
-     - 14.45 mA
-     - 1.55 mA
-   * - vce
+     - 1.33 mA
+     - 14.38 mA
+     - 1.62 mA
+   * - vce, worst over codes 0 to 15
      - at most 1.6 V
-     - 1.343 V
-     - ff_bww_m40
-     - 0.257 V
+     - 1.569 V
+     - ss_bww_85
+     - 0.031 V
      -
      -
-   * - lv_voltage
+   * - lv_voltage, worst over codes 0 to 15
      - at most 1.32 V
-     - 1.072 V
-     - ss_wwb_85
-     - 0.248 V
+     - 1.236 V
+     - ss_bww_m40
+     - 0.084 V
+     -
+     -
+   * - trim_span (stretch)
+     - at least 0.3 dB/GHz
+     - 0.349 dB/GHz
+     - ss_bww_m40
+     - 0.049 dB/GHz
+     -
+     -
+   * - p1db (stretch)
+     - at least −6 dBm
+     - −9.73 dBm
+     - ss_wbw_m40
+     - missed by 3.73 dB
      -
      -
 
-The slope runs from 1.28 to 2.10 dB/GHz over the corners and S21 at 12 GHz from 9.95 to 14.85 dB, both highest at the hbt bcs corners at −40 °C. μ is least at 0.1 GHz at every corner, from 1.048 to 1.059, where the 1.98 kΩ shunt sets it (design review R1). NF at 12 GHz runs from 0.97 dB (−40 °C) to 2.60 dB (85 °C), referred to 290 K. The largest V_CE is Q2's and the largest sg13_lv voltage is the drain to source of the bias mirror's output cascode. vce, lv_voltage and mu are judged at code 8 until the trim DAC exists.
+The slope at code 8 runs from 1.04 to 1.95 dB/GHz over the corners and S21 at 12 GHz from 9.46 to 14.70 dB, both highest at the hbt bcs corners at −40 °C. μ is least at 0.1 GHz at every corner, from 1.048 to 1.059, where the 1.98 kΩ shunt sets it (design review R1), and it is the same at every code to nine digits. NF at 12 GHz runs from 0.98 dB (−40 °C) to 2.63 dB (85 °C), referred to 290 K. The largest V_CE is Q2's at code 0 at every corner, and the largest sg13_lv voltage is the drain to source of the OTA pair's sense device at code 15 (1.236 V at the ss corners at −40 °C) or, at the other corners, the 1.2 V gate of a bit switch.
 
-The op bench also prints I_C1 against its 11.6 mA design value. It runs from −16.3 % (ss_www_85) to +14.3 % (ff_bwb_m40) over the corners and from −26.6 % to +15.4 % over the samples, with a sigma of 6.9 %, so design review R2 (±10 %) is not met.
+The op bench also prints I_C1 against its 11.6 mA design value. It runs from −16.5 % (ss_wbw_85) to +15.2 % (ff_bwb_m40) over the corners and from −16.9 % to +14.0 % over the samples, with a sigma of 8.0 %, so design review R2 (±10 %) is not met. The samples differ from those of commit 57f1159 because the trim adds devices to the mismatch draw.
+
+P1dB
+----
+
+The p1db bench steps a 12 GHz tone through fixed available powers at code 8 in one transient and finds the input level at which the gain falls 1 dB below its small-signal value. Each level from −16 dBm up holds 100 periods, because Q1's base bias follows the rectified drive through R_B and C_BYP in about 40 periods. A sweep that settles only 20 periods a level reads 0.56 dB high at tt. In the run of commit bae57ce the small-signal gain lies 0.009 to 0.063 dB below S21 at 12 GHz from the sp bench at every corner, and a cubic limiter run through the same deck gives −7.421 dBm against the closed form's −7.417 dBm (test_cubic_limiter_through_the_bench).
+
+In the run of commit {R}, ip1db_dbm is −7.58 dBm at tt and runs from −9.73 dBm (ss_wbw_m40) to −5.04 dBm (ff_bwb_85). It misses the −6 dBm stretch row at 30 of the 35 corners. The 18 dB of gain that the double-tuned input gave at 12 GHz costs compression, as the architecture notes, and the sizing study is to trade the two. At −2 dBm, the top level, every corner is 2.3 to 4.0 dB compressed. The transient stops on 'timestep too small' at 0 and +2 dBm at two ff corners at −40 °C, so the sweep ends at −2 dBm. A corner at 1 dB compression beyond −2 dBm fails the post step rather than giving a number.
 
 Planted faults
 --------------
@@ -406,16 +427,16 @@ Each fault is a patch to one `.param` line, applied by signoff to a copy of the 
      - Rows it does not fail
    * - R_M tripled
      - `tests/faults/r_m_tripled.patch`, R_M 82.3 Ω to 246.9 Ω
-     - s22 (−9.23 dB at ss_wwb_m40)
-     - slope (least 1.607 dB/GHz, higher than without the fault), s21_12g and every other row
+     - none
+     - s22 (−10.95 dB at ss_wwb_m40), slope (least 1.250 dB/GHz, higher than without the fault) and every other row
    * - C_M at a quarter
      - `tests/faults/c_m_quarter.patch`, C_M 204 fF to 51 fF
-     - s21_12g (−0.96 dB at ss_bbw_85), s22 (−4.60 dB at ss_bwb_m40), s21_12g_mc and s22_mc
-     - slope (least 2.341 dB/GHz), nf_12g (4.32 dB) and every other row
+     - s21_12g (−0.77 dB at ss_bbw_85), s22 (−4.64 dB at ss_bbw_m40), s21_12g_mc and s22_mc, and the trim_span stretch row (0.191 dB/GHz at ss_wbw_m40)
+     - slope (least 2.196 dB/GHz), nf_12g (4.25 dB) and every other row
 
-Both faults raise the slope, as equation (4) of the output network study predicts for C_M, so neither fails the slope row that the architecture names for them. That miss is listed under review:R5 in `signoff/pending`. The rows above come from runs of every row on each patched schematic at commit e3feca9, whose netlist values are those of commit 57f1159, and the fault entries of `signoff/equalizer.toml` (one per row) are caught in the run of commit 57f1159.
+The rows above come from runs of every row but p1db on each patched schematic of commit 5b2677b, whose netlist is that of commit bae57ce. Both faults raise the slope, as equation (4) of the output network study predicts for C_M, so neither fails the slope row that the architecture names for them. With ten varactor units (commit 57f1159) R_M tripled failed s22 at −9.23 dB. With twelve it fails no row, so it has no fault entry and is listed under brief:fault:r_m_tripled in `signoff/pending`, and the slope miss of both faults under review:R5. The four fault entries of C_M at a quarter in `signoff/equalizer.toml` (one per row) are caught in the run of commit bae57ce.
 
 Open items
 ----------
 
-The layout is not drawn, so every row is met on the schematic only and stays in `signoff/pending`. The trim DAC, and with it the worst of vce, lv_voltage and mu over codes 0 to 15 (design review S1), the trim span and the P1dB bench come with the next part. I_C1 runs outside ±10 % of its design value (design review R2): the rppd reference resistor moves it with the res corner, and the kit draws each npn13G2's area with a 10 % spread, so the one-emitter reference moves it from sample to sample. An active loop that senses the core current, or a larger reference, is the remedy the sizing study can weigh against supply current.
+The layout is not drawn, so every row is met on the schematic only and stays in `signoff/pending`. The P1dB stretch row is missed by up to 3.7 dB, and the Optuna study is to trade gain at 12 GHz for compression. I_C1 runs outside ±10 % of its design value (design review R2): the rppd reference resistor moves it with the res corner, and the kit draws each npn13G2's area with a 10 % spread, so the one-emitter reference moves it from sample to sample. An active loop that senses the core current, or a larger reference, is the remedy the sizing study can weigh against supply current. The trim's span and monotonicity are not yet margins of the sizing objective (design review R3). R_M tripled fails no row on this netlist (design review R5).

@@ -114,3 +114,20 @@ def test_code_0_slope_against_a_run_with_the_code_forced(tmp_path, capsys):
     alone = twoport.slope_db_per_ghz(sparameters.read(forced / "forced.s2p"))
     assert 1.0 < alone < 2.5
     assert from_sweep == pytest.approx(alone, abs=2e-4)
+
+
+def test_code_step_from_7_to_8_settles(tmp_path):
+    """The OTA loop, with C_B2 as its dominant pole, after TRIM goes from 0111 to 1000 at 20 ns."""
+    step = ["Vsupply vcc 0 2.5", "Rin rfin 0 50", "Rout rfout 0 50",
+            *(f"Vtrim{bit} trim{bit} 0 pulse(1.2 0 20n 1n 1n 1 2)" for bit in range(3)),
+            "Vtrim3 trim3 0 pulse(0 1.2 20n 1n 1n 1 2)",
+            "Xdut rfin rfout tap8 tap12 trim3 trim2 trim1 trim0 vcc 0 equalizer", "Rtap8 tap8 0 1meg",
+            "Rtap12 tap12 0 1meg", ".control", "tran 0.05n 300n", "let vce2 = v(xdut.x) - v(xdut.c1)",
+            "meas tran before find vce2 at=19n", "meas tran at60 find vce2 at=60n", "meas tran settled find vce2 at=299n",
+            "meas tran peak max vce2 from=20n to=300n", "print before at60 settled peak", ".endc"]
+    log = ngspice.run("\n".join([*equalizer_header(tmp_path), *step]), tmp_path, minutes=3)
+    # meas prints each once and print again, max with its time
+    found = {name: figures(log)[name][-1] for name in ("before", "at60", "settled", "peak")}
+    assert found["before"] - found["settled"] == pytest.approx(0.032, abs=0.004)
+    assert abs(found["at60"] - found["settled"]) < 0.003
+    assert found["peak"] < found["before"] + 0.01

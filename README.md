@@ -26,6 +26,7 @@ The equalizer's schematic is `cells/equalizer.spice`, a flat subcircuit of kit d
 | trim | `benches/sp.sp` | `heslopecells/sim/trim.py` | slope at each code 0 to 15, slope_span_db_per_ghz and the smallest and largest step |
 | noise | `benches/noise.sp` | `heslopecells/sim/noise.py` | nf_8g_db, nf_10g_db, nf_12g_db at code 8, referred to 290 K |
 | op | `benches/op.sp` | | ivcc_ma, ic1_ma, ic1_error_pct and the operating point at code 8 |
+| p1db | `benches/p1db.sp` | `heslopecells/sim/p1db.py` | ip1db_dbm, gain_ss_db and op1db_dbm at 12 GHz and code 8, from a stepped power sweep in one transient |
 | soa | | `heslopecells/sim/soa.py` | vce_max_v and lv_max_v over every device the netlist holds, the worst over codes 0 to 15 |
 
 The sp deck steps TRIM[3:0] through the 16 codes with `alter` and writes one Touchstone file a code, which the sp and trim post steps both read. `python -m heslopecells.sim.varactor` prints C and Q at 12 GHz of one unit of the trim varactor bank at a given V_GS.
