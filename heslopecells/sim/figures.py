@@ -11,16 +11,27 @@ NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                      r"no such vector|is not available|unable to open|undefined parameter|\bfailed!?\s*$", re.I)
-# ngspice goes on to the next homotopy after one of these, and prints 'aborted' when the last one fails
+# ngspice goes on to the next homotopy after one of these; the warning stands unless a later homotopy completes
 STEPPING = re.compile(r"^\s*warning:\s*(dynamic gmin|true gmin|gmin|source) stepping failed\s*$", re.I)
+HOMOTOPY_END = re.compile(r"stepping (completed|failed)|simulation\(s\) aborted", re.I)
 
 
 class FigureError(ValueError):
     pass
 
 
+def rescued(lines, index):
+    """A stepping warning whose next homotopy ends in 'completed'."""
+    for later in lines[index + 1:]:
+        if match := HOMOTOPY_END.search(later):
+            return match[0].lower().endswith("completed")
+    return False
+
+
 def failures(text):
-    return [line.strip() for line in text.splitlines() if FAILURE.search(line) and not STEPPING.match(line)]
+    lines = text.splitlines()
+    return [line.strip() for index, line in enumerate(lines)
+            if FAILURE.search(line) and not (STEPPING.match(line) and rescued(lines, index))]
 
 
 def figures(text):
