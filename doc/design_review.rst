@@ -159,7 +159,7 @@ The slope trim section of the architecture was rewritten after R3, and its fixes
      - The pmos varactor's authority exists only in the kit's non-RF model
      - In accumulation, rfmode = 1 gives 78.7 to 72.0 fF at Q 2.4 where the default model gives 206 to 293 fF, and the trim runs backwards.
      - Every MOS device on an RF node carries rfmode = 1. The varactor is an sg13_lv pmos in inversion, drain and source on X, gate on Q2's bypassed base, well on VCC.
-     - test_varactor checks C and Q of one unit at 12 GHz and V_GS = −0.4 V from ac against Y11 from sp (32.32 fF, Q 7.56 at tt), and 27.85 fF and 39.04 fF at 0 and −0.7 V. The trim bench runs the bank on the RF model at 35 corners in the run of commit bae57ce.
+     - test_ac_against_sp checks C and Q of one unit at 12 GHz and V_GS = −0.4 V from ac against Y11 from sp (32.32 fF, Q 7.56 at tt by both, `python -m heslopecells.sim.varactor` at commit 0e805ee). Both come from ngspice's one small-signal model, so the test checks the extraction of Y, not the model. test_unit_against_the_architecture_probe checks 27.85 fF (Q 8.37) and 39.04 fF (Q 7.30) at 0 and −0.7 V, in the same runs, against the architecture's 27.8 fF and 39.0 fF, with Q from 7 to 9. The trim bench runs the bank on the RF model at 35 corners in the run of commit bae57ce.
    * - T2
      - A V_BE-referenced DAC current moves the window the wrong way
      - Set at 27 °C, the top of the window reaches Q2's V_CE of 1.71 V at −40 °C.
