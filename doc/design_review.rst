@@ -144,7 +144,7 @@ Found while writing this table
 Trim review
 -----------
 
-The slope trim section of the architecture was rewritten after R3, and its fixes were read against the rest of the plan (Design review of the architecture, the slope trim findings). The table names the bench and the run that now covers each.
+The slope trim section of the architecture was rewritten after R3, and the design review of the architecture lists five findings on the rewritten section. The table names the bench and the run that now covers each.
 
 .. list-table::
    :header-rows: 1
