@@ -91,17 +91,26 @@ def print_figures(found, digits=6):
         print(f"{name} = {value:.{digits}g}")
 
 
-def post_step(argv, description, errors, failures=()):
-    """A bench's post step: reads the run's log, hands it with the named cells to errors(text, cells) and prints each
-    result as NAME_error_pct; exits 1 with an error line when anything is missing or garbled."""
-    parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--log", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
+def report(produce, digits=6, failures=()):
+    """Prints the figures that produce() returns; exits 1 with an error line when anything is missing or garbled."""
     try:
-        found = errors(run_file(args.log, "run.log").read_text(errors="replace"), args.cells)
-        print_figures({f"{name}_error_pct": value for name, value in found.items()})
+        print_figures(produce(), digits)
     except (OSError, FigureError, *failures) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def post_step(argv, description, errors, failures=()):
+    """A bench's post step: reads the run's log, hands it with the named cells to errors(text, cells) and prints each
+    result as NAME_error_pct."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--log", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    def produce():
+        found = errors(run_file(args.log, "run.log").read_text(errors="replace"), args.cells)
+        return {f"{name}_error_pct": value for name, value in found.items()}
+
+    return report(produce, failures=failures)

@@ -7,7 +7,7 @@ import math
 import os
 import sys
 
-from .figures import FigureError, figure, print_figures, run_file
+from .figures import FigureError, figure, report, run_file
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -51,13 +51,8 @@ def main(argv=None):
     parser.add_argument("--log", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
     parser.add_argument("--temp", help="circuit temperature in deg C (default: $SIGNOFF_TEMP)")
     args = parser.parse_args(argv)
-    try:
-        temp = temperature(args.temp)
-        print_figures(results(run_file(args.log, "run.log").read_text(errors="replace"), temp), digits=9)
-    except (OSError, FigureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return report(lambda: results(run_file(args.log, "run.log").read_text(errors="replace"), temperature(args.temp)),
+                  digits=9)
 
 
 if __name__ == "__main__":

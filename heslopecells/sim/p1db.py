@@ -10,7 +10,7 @@ import argparse
 import math
 import sys
 
-from .figures import NUMBER, FigureError, print_figures, run_file
+from .figures import NUMBER, FigureError, report, run_file
 
 FILE = "p1db_sweep.txt"
 COMPRESSION_DB = 1.0
@@ -76,13 +76,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="1 dB compression point of the equalizer's p1db bench")
     parser.add_argument("--file", help=f"power sweep (default: {FILE} in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    try:
+
+    def produce():
         path = run_file(args.file, FILE, "--file")
-        print_figures(results(parse(path.read_text(errors="replace"), str(path))))
-    except (OSError, FigureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return results(parse(path.read_text(errors="replace"), str(path)))
+
+    return report(produce)
 
 
 if __name__ == "__main__":

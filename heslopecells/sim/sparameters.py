@@ -11,7 +11,7 @@ import numpy as np
 import skrf
 
 from . import twoport
-from .figures import FigureError, print_figures, run_file
+from .figures import FigureError, report, run_file
 
 FILE = "equalizer_code{code}.s2p"
 CODES = 16
@@ -64,7 +64,7 @@ def least_over_codes(values):
     """The least value and its code, from a list indexed by code; the first code wins a tie."""
     if not values:
         raise FigureError("no code to judge")
-    code = min(range(len(values)), key=lambda index: (values[index], index))
+    code = min(range(len(values)), key=values.__getitem__)
     return values[code], code
 
 
@@ -88,16 +88,13 @@ def main(argv=None):
     parser.add_argument("--file", help="one Touchstone file, judged alone")
     parser.add_argument("--folder", help="folder of the code files (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    try:
+
+    def produce():
         if args.file:
-            found = results(read(Path(args.file)))
-        else:
-            found = code_results(networks(run_file(args.folder, ".", "--folder")))
-        print_figures(found, digits=9)
-    except (OSError, FigureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+            return results(read(Path(args.file)))
+        return code_results(networks(run_file(args.folder, ".", "--folder")))
+
+    return report(produce, digits=9)
 
 
 if __name__ == "__main__":

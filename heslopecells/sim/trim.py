@@ -5,7 +5,7 @@ import math
 import sys
 
 from . import sparameters, twoport
-from .figures import FigureError, print_figures, run_file
+from .figures import FigureError, report, run_file
 
 
 def steps(slopes):
@@ -19,8 +19,8 @@ def table_figures(slopes):
     if not all(math.isfinite(slope) for slope in slopes):
         raise FigureError("a code's slope is not a finite number")
     rise = steps(slopes)
-    smallest = min(range(len(rise)), key=lambda index: (rise[index], index))
-    largest = max(range(len(rise)), key=lambda index: (rise[index], -index))
+    _, smallest = sparameters.least_over_codes(rise)
+    largest = max(range(len(rise)), key=rise.__getitem__)
     found = {f"slope_code{code}_db_per_ghz": slope for code, slope in enumerate(slopes)}
     found |= {"slope_span_db_per_ghz": slopes[-1] - slopes[0],
               "slope_step_min_db_per_ghz": rise[smallest], "slope_step_min_code": smallest + 1,
@@ -32,13 +32,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="slope against the trim code, from the sp bench's code files")
     parser.add_argument("--folder", help="folder of the code files (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    try:
+
+    def produce():
         found = sparameters.networks(run_file(args.folder, ".", "--folder"))
-        print_figures(table_figures([twoport.slope_db_per_ghz(network) for network in found]), digits=9)
-    except (OSError, FigureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return table_figures([twoport.slope_db_per_ghz(network) for network in found])
+
+    return report(produce, digits=9)
 
 
 if __name__ == "__main__":

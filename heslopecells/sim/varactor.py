@@ -9,7 +9,7 @@ import numpy as np
 
 from .. import kit
 from . import ngspice
-from .figures import FigureError, figure, print_figures
+from .figures import FigureError, figure, report
 
 FREQUENCY = 12e9
 VCC_V = 2.5
@@ -77,15 +77,14 @@ def main(argv=None):
     parser.add_argument("--method", choices=METHODS, default="ac")
     parser.add_argument("--run", default="build/varactor", help="run folder")
     args = parser.parse_args(argv)
-    try:
+
+    def produce():
         if not math.isfinite(args.vgs) or not math.isfinite(args.temp):
             raise FigureError("--vgs and --temp must be numbers")
         c_ff, q = simulate(args.run, args.method, args.vgs, args.temp, args.process)
-        print_figures({"c_ff": c_ff, "q": q})
-    except (OSError, FigureError, kit.KitError, subprocess.TimeoutExpired) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return {"c_ff": c_ff, "q": q}
+
+    return report(produce, failures=(kit.KitError, subprocess.TimeoutExpired))
 
 
 if __name__ == "__main__":
