@@ -3,6 +3,9 @@
 * inductors are inductor2 sets of the primitives catalogue (w s d um, turns), capacitors m units of cap_cmim,
 * resistors m parallel rppd segments
 
+* emitters of each Q1 device and of Q2
+.param q1_nx=10 q2_nx=10
+
 * input match
 .param cin_side=12.02u
 .param lch_w=6u lch_s=2.1u lch_d=140u lch_n=2
@@ -43,10 +46,10 @@ XCBYP byp VSS cap_cmim w={byp_side} l={byp_side} m=4
 XRB byp bias VSS rppd w=1u l={rb_l}
 
 * cascode
-XQ1A c1 b1 e1 VSS npn13G2 Nx=10
-XQ1B c1 b1 e1 VSS npn13G2 Nx=10
+XQ1A c1 b1 e1 VSS npn13G2 Nx={q1_nx}
+XQ1B c1 b1 e1 VSS npn13G2 Nx={q1_nx}
 XLE e1 VSS VSS inductor2 w={le_w} s={le_s} d={le_d} nr_r={le_n}
-XQ2 x b2 c1 VSS npn13G2 Nx=10
+XQ2 x b2 c1 VSS npn13G2 Nx={q2_nx}
 
 * slope trim: the ota holds Q2's emitter at the code's voltage through Q2's base
 XRRA VCC tref VSS rppd w=1u l={rra_l}

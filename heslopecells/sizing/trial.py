@@ -1,0 +1,126 @@
+"""One trial of the sizing study at one corner: a single ngspice deck that loads the models once and runs, in one
+.control block, the operating point and S-parameters at every trim code, the noise and supply current at code 8 and
+a 12 GHz transient at the p1db row's level. Its figures come from the benches' own post-step code."""
+import math
+import tomllib
+from pathlib import Path
+
+from .. import kit
+from ..models import inductor as inductor_model
+from ..sim import ngspice, noise, soa, sparameters, trim, twoport
+from ..sim.figures import FigureError, figure
+from . import space
+
+ROOT = space.ROOT
+LIMITS = ROOT / "signoff" / "equalizer.limits.toml"
+BENCH = ROOT / "benches" / "trial.sp"
+CELL = "equalizer"
+CODES = 16
+ROW_CODE = 8
+PORT_OHM = 50.0
+MODEL_PARTS = (("MOSlv", "mos", "process"), ("MOShv", "mos", "process"), ("RES", "res", "res"),
+               ("CAP", "cap", "cap"), ("HBT", "hbt", "hbt"), ("DIO", "dio", "process"))
+SPLITS = ("typ", "wcs", "bcs")
+MINUTES = 5
+
+
+def corners(path=LIMITS):
+    """The specification's corners, by name."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise FigureError(f"{path}: no readable corners ({error})") from None
+    found = {}
+    for corner in table.get("corner", []):
+        found[corner["name"]] = {"process": corner["process"], "temp": float(corner["temp"]),
+                                 "vdd": float(corner["vdd"]), "res": corner.get("res", "typ"),
+                                 "cap": corner.get("cap", "typ"), "hbt": corner.get("hbt", "typ")}
+    if not found:
+        raise FigureError(f"{path} holds no [[corner]]")
+    return found
+
+
+def header(corner):
+    """Model, temperature and supply lines of a corner, as signoff writes them."""
+    folder = kit.root() / "libs.tech" / "ngspice" / "models"
+    lines = []
+    for part, prefix, key in MODEL_PARTS:
+        name = corner[key]
+        if key != "process" and name not in SPLITS:
+            raise FigureError(f"{key} corner {name!r} is none of {', '.join(SPLITS)}")
+        lines.append(f".lib {folder}/corner{part}.lib {prefix}_{name}")
+    lines += [f".include {folder}/sg13g2_bondpad.lib", f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
+    return lines
+
+
+PROBES = "* soa probes"
+
+
+def deck(corner, netlist, library, nets):
+    """The trial bench under the corner's header, with a print of every soa net after each code's op."""
+    bench = Path(BENCH).read_text().splitlines()
+    if sum(line.strip() == PROBES for line in bench) != 1:
+        raise FigureError(f"{BENCH} must hold the line '{PROBES}' once")
+    probes = ["  print " + " ".join(f"v({net})" for net in nets[at:at + 8]) for at in range(0, len(nets), 8)]
+    body = [added for line in bench[1:] if line.strip().lower() != ".end"
+            for added in (probes if line.strip() == PROBES else [line])]
+    lines = [f"* trial at {corner['process']}, {corner['temp']:g} C, res {corner['res']}, cap {corner['cap']}, "
+             f"hbt {corner['hbt']}", *header(corner), f'.include "{library}"', f'.include "{netlist}"']
+    return "\n".join(lines + body)
+
+
+def write_cell(point_values, folder, source=space.NETLIST):
+    """The cell netlist with the point's .param values, and the inductor library of its sets, in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = space.rewrite(Path(source).read_text(), point_values)
+    netlist = folder / "equalizer.spice"
+    netlist.write_text(text)
+    sets = sorted({(point_values[f"{name}_w"] * 1e6, point_values[f"{name}_s"] * 1e6, point_values[f"{name}_d"] * 1e6,
+                    point_values[f"{name}_n"]) for name in space.INDUCTORS} | set(fixed_sets(text)))
+    library = folder / "inductor2.spice"
+    library.write_text(inductor_model.library([tuple(round(value, 3) for value in item) for item in sets],
+                                              "python -m heslopecells.sizing"))
+    return netlist, library
+
+
+def fixed_sets(text):
+    """Inductor sets of the netlist that the study does not search (L_E)."""
+    written = space.read_values(text)
+    found = []
+    for name in ("le",):
+        try:
+            found.append(tuple(float(written[f"{name}_{key}"].rstrip("u")) for key in ("w", "s", "d"))
+                         + (int(written[f"{name}_n"]),))
+        except (KeyError, ValueError):
+            raise FigureError(f"the netlist gives no plain {name}_w, {name}_s, {name}_d and {name}_n") from None
+    return found
+
+
+def figures(log, folder, nets, found, temp):
+    """Every figure of one corner's run, from the post steps of the sp, trim, noise, op and soa benches."""
+    networks = sparameters.networks(folder, CODES)
+    result = sparameters.code_results(networks, ROW_CODE)
+    result |= trim.table_figures([twoport.slope_db_per_ghz(network) for network in networks])
+    # the ports are noiseless, so the source's own noise is added before the noise bench's referral to 290 K
+    source = 4 * noise.BOLTZMANN * (temp + noise.KELVIN) * PORT_OHM
+    result |= {f"nf_{point}_db": noise.noise_figure_db(figure(log, f"dut_{point}_v2hz") + source, temp)
+               for point in noise.POINTS}
+    result["ivcc_ma"] = figure(log, "ivcc_ma")
+    per_code = [soa.worst(found, volts) for volts in soa.code_voltages(log, nets, CODES)]
+    result |= {name: value for name, (value, *_) in soa.worst_over_codes(per_code).items()}
+    result["compression_db"] = result["s21_12g_db"] - figure(log, "gain_row_db")
+    return result
+
+
+def run(point_values, corner, folder, minutes=MINUTES):
+    """Runs one corner of a point in its own folder and returns its figures; a failed run raises FigureError."""
+    folder = Path(folder)
+    netlist, library = write_cell(point_values, folder)
+    _, _, found, _ = soa.devices(netlist.read_text(), CELL)
+    nets = soa.probed(found)
+    log = ngspice.run(deck(corner, netlist.resolve(), library.resolve(), nets), folder, "trial", minutes)
+    result = figures(log, folder, nets, found, corner["temp"])
+    if bad := [name for name, value in result.items() if not math.isfinite(value)]:
+        raise FigureError(f"{', '.join(bad)} not finite")
+    return result
