@@ -7,7 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SYSTEM_PATH := $(PATH)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup layouts check-layout signoff test unit clean study filter-plots starting-point inductor-model
+.PHONY: all setup layouts check-layout signoff test unit clean study filter-plots starting-point inductor-model \
+	sizing sizing-plot
 
 all: layouts check-layout signoff
 
@@ -45,6 +46,14 @@ filter-plots: $(INSTALLED)
 
 starting-point: $(INSTALLED)
 	$(PYTHON) -m heslopecells.analysis.starting_point --run build/study/port --write --plot doc/starting_point.png
+
+# optuna sizing study (about 70 min on 8 cores): rewrites the .param lines of cells/equalizer.spice and doc/sizing.png
+sizing: $(INSTALLED)
+	$(PYTHON) -m heslopecells.sizing.study --accept 4 --write --run build/sizing
+	$(MAKE) sizing-plot
+
+sizing-plot: $(INSTALLED)
+	$(PYTHON) -m heslopecells.sizing.plot build/sizing/trials.jsonl --plot doc/sizing.png
 
 unit: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests

@@ -2,15 +2,15 @@ equalizer sizing trial, every analysis of one corner in one run
 * 50 ohm ports on RFIN and RFOUT as in the sp bench; the port's own 50 ohm is noiseless in .noise, so the study adds
 * the source's 4 k T 50 ohm before the noise bench's post step refers F to 290 K
 * at code 8 the supply current and noise, then per code an op with the soa probes and an sp, then at code 8 again a
-* 12 GHz transient at the p1db row's -6 dBm from rest, whose last 4 of 104 periods give the gain there (Q1's bias
-* settles in about 40 periods)
+* 12 GHz transient from rest at the available power prow (dBm, the p1db row's level), whose last 4 of 104 periods
+* give the output there (Q1's bias settles in about 40 periods)
 
 .option method=gear
 .param f0=12e9
 
 Vsupply vcc 0 {vdd}
 Vground vss 0 0
-V1 rfin 0 dc 0 ac 1 sin(0 {sqrt(0.4*pow(10, -6/10))} {f0}) portnum 1 z0 50
+V1 rfin 0 dc 0 ac 1 sin(0 {sqrt(0.4*pow(10, prow/10))} {f0}) portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 Xdut rfin rfout tap8 tap12 trim3 trim2 trim1 trim0 vcc vss equalizer
 
@@ -86,8 +86,8 @@ let m = ta ge 100*per - h/100
 let span = (n-1)*mean(m*dt)
 let a = 2*(n-1)*mean(m*ca)/span
 let b = 2*(n-1)*mean(m*sa)/span
-let gain_row_db = 10*log10((a^2 + b^2)/(2*50)/1e-3) + 6
-print gain_row_db
+let pout_row_dbm = 10*log10((a^2 + b^2)/(2*50)/1e-3)
+print pout_row_dbm
 .endc
 
 .end

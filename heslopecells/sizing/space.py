@@ -262,7 +262,7 @@ def read_values(text):
     return found
 
 
-def _si(word):
+def si(word):
     scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", word.strip().lower())
     if not match:
@@ -274,7 +274,7 @@ def point_of(text):
     """The search point of a netlist's .param lines, the inverse of values() up to rounding."""
     written = read_values(text)
     try:
-        number = {name: _si(word) for name, word in written.items()}
+        number = {name: si(word) for name, word in written.items()}
         point = {"q1_nx": int(number["q1_nx"]), "q2_nx": int(number["q2_nx"]), "ic1_ma": number["ic1_design"] * 1e3}
         for name in INDUCTORS:
             w, d, turns = number[f"{name}_w"] * 1e6, number[f"{name}_d"] * 1e6, int(number[f"{name}_n"])

@@ -18,9 +18,9 @@ from . import objective, space, trial
 
 # tt and the corners of the worst figures in the equalizer sign-off of commit bae57ce (Sizing document)
 CORNERS = ("tt", "ss_bww_85", "ss_bwb_m40", "ff_bbw_85", "ff_bwb_m40")
-TRIALS = 240
-STARTUP = 24
-BATCH = 6
+TRIALS = 160
+STARTUP = 20
+BATCH = 7
 ACCEPT = 4
 SEED = 11
 RECORD = "trials.jsonl"

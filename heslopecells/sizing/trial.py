@@ -22,6 +22,7 @@ MODEL_PARTS = (("MOSlv", "mos", "process"), ("MOShv", "mos", "process"), ("RES",
                ("CAP", "cap", "cap"), ("HBT", "hbt", "hbt"), ("DIO", "dio", "process"))
 SPLITS = ("typ", "wcs", "bcs")
 MINUTES = 5
+PROBES = "* soa probes"
 
 
 def corners(path=LIMITS):
@@ -40,8 +41,17 @@ def corners(path=LIMITS):
     return found
 
 
-def header(corner):
-    """Model, temperature and supply lines of a corner, as signoff writes them."""
+def row_level(path=LIMITS):
+    """The p1db row's input level in dBm, at which the trial's transient runs."""
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
+        return float(rows["p1db"]["min"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise FigureError(f"{path}: no p1db row with a min ({error})") from None
+
+
+def header(corner, level):
+    """Model, temperature and supply lines of a corner, as signoff writes them, and the transient's level."""
     folder = kit.root() / "libs.tech" / "ngspice" / "models"
     lines = []
     for part, prefix, key in MODEL_PARTS:
@@ -49,14 +59,13 @@ def header(corner):
         if key != "process" and name not in SPLITS:
             raise FigureError(f"{key} corner {name!r} is none of {', '.join(SPLITS)}")
         lines.append(f".lib {folder}/corner{part}.lib {prefix}_{name}")
-    lines += [f".include {folder}/sg13g2_bondpad.lib", f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
+    lines += [f".include {folder}/sg13g2_bondpad.lib", f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}",
+              f".param prow={level:g}"]
     return lines
 
 
-PROBES = "* soa probes"
 
-
-def deck(corner, netlist, library, nets):
+def deck(corner, netlist, library, nets, level):
     """The trial bench under the corner's header, with a print of every soa net after each code's op."""
     bench = Path(BENCH).read_text().splitlines()
     if sum(line.strip() == PROBES for line in bench) != 1:
@@ -65,39 +74,37 @@ def deck(corner, netlist, library, nets):
     body = [added for line in bench[1:] if line.strip().lower() != ".end"
             for added in (probes if line.strip() == PROBES else [line])]
     lines = [f"* trial at {corner['process']}, {corner['temp']:g} C, res {corner['res']}, cap {corner['cap']}, "
-             f"hbt {corner['hbt']}", *header(corner), f'.include "{library}"', f'.include "{netlist}"']
+             f"hbt {corner['hbt']}", *header(corner, level), f'.include "{library}"', f'.include "{netlist}"']
     return "\n".join(lines + body)
 
 
 def write_cell(point_values, folder, source=space.NETLIST):
-    """The cell netlist with the point's .param values, and the inductor library of its sets, in folder."""
+    """The cell netlist with the point's .param values (none: the netlist as it is), and the inductor library of its
+    sets, in folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = space.rewrite(Path(source).read_text(), point_values)
     netlist = folder / "equalizer.spice"
     netlist.write_text(text)
-    sets = sorted({(point_values[f"{name}_w"] * 1e6, point_values[f"{name}_s"] * 1e6, point_values[f"{name}_d"] * 1e6,
-                    point_values[f"{name}_n"]) for name in space.INDUCTORS} | set(fixed_sets(text)))
     library = folder / "inductor2.spice"
-    library.write_text(inductor_model.library([tuple(round(value, 3) for value in item) for item in sets],
-                                              "python -m heslopecells.sizing"))
+    library.write_text(inductor_model.library(inductor_sets(text), "python -m heslopecells.sizing"))
     return netlist, library
 
 
-def fixed_sets(text):
-    """Inductor sets of the netlist that the study does not search (L_E)."""
+def inductor_sets(text):
+    """The inductor sets (w, s, d, nr_r) that a netlist's .param lines give, L_E's among them."""
     written = space.read_values(text)
-    found = []
-    for name in ("le",):
+    found = set()
+    for name in (*space.INDUCTORS, "le"):
         try:
-            found.append(tuple(float(written[f"{name}_{key}"].rstrip("u")) for key in ("w", "s", "d"))
-                         + (int(written[f"{name}_n"]),))
-        except (KeyError, ValueError):
+            w, s, d = (round(space.si(written[f"{name}_{key}"]) * 1e6, 3) for key in ("w", "s", "d"))
+            found.add((w, s, d, int(space.si(written[f"{name}_n"]))))
+        except (KeyError, space.SpaceError):
             raise FigureError(f"the netlist gives no plain {name}_w, {name}_s, {name}_d and {name}_n") from None
-    return found
+    return sorted(found)
 
 
-def figures(log, folder, nets, found, temp):
+def figures(log, folder, nets, found, temp, level):
     """Every figure of one corner's run, from the post steps of the sp, trim, noise, op and soa benches."""
     networks = sparameters.networks(folder, CODES)
     result = sparameters.code_results(networks, ROW_CODE)
@@ -109,18 +116,20 @@ def figures(log, folder, nets, found, temp):
     result["ivcc_ma"] = figure(log, "ivcc_ma")
     per_code = [soa.worst(found, volts) for volts in soa.code_voltages(log, nets, CODES)]
     result |= {name: value for name, (value, *_) in soa.worst_over_codes(per_code).items()}
-    result["compression_db"] = result["s21_12g_db"] - figure(log, "gain_row_db")
+    result["compression_db"] = result["s21_12g_db"] - (figure(log, "pout_row_dbm") - level)
     return result
 
 
-def run(point_values, corner, folder, minutes=MINUTES):
-    """Runs one corner of a point in its own folder and returns its figures; a failed run raises FigureError."""
+def run(point_values, corner, folder, minutes=MINUTES, level=None):
+    """Runs one corner of a point in its own folder and returns its figures; a failed run raises FigureError. The
+    transient runs at the p1db row's level unless another is given."""
+    level = row_level() if level is None else level
     folder = Path(folder)
     netlist, library = write_cell(point_values, folder)
     _, _, found, _ = soa.devices(netlist.read_text(), CELL)
     nets = soa.probed(found)
-    log = ngspice.run(deck(corner, netlist.resolve(), library.resolve(), nets), folder, "trial", minutes)
-    result = figures(log, folder, nets, found, corner["temp"])
+    log = ngspice.run(deck(corner, netlist.resolve(), library.resolve(), nets, level), folder, "trial", minutes)
+    result = figures(log, folder, nets, found, corner["temp"], level)
     if bad := [name for name, value in result.items() if not math.isfinite(value)]:
         raise FigureError(f"{', '.join(bad)} not finite")
     return result
