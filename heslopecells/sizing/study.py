@@ -13,6 +13,7 @@ from pathlib import Path
 import optuna
 
 from .. import kit
+from ..models import inductor as inductor_model
 from ..sim.figures import FigureError
 from . import objective, space, trial
 
@@ -173,6 +174,15 @@ def _short(value):
     return "" if value is None else f"{value:.6g}" if isinstance(value, float) else value
 
 
+def uncatalogued(point):
+    """The point's inductor sets that the primitives catalogue does not sign off yet."""
+    signed = {tuple(round(value, 3) for value in item) for item in inductor_model.signed_off_sets()}
+    found = space.values(point)
+    sets = {(round(found[f"{name}_w"] * 1e6, 3), round(found[f"{name}_s"] * 1e6, 3), round(found[f"{name}_d"] * 1e6, 3),
+             found[f"{name}_n"]) for name in space.INDUCTORS}
+    return sorted(sets - signed)
+
+
 def write_back(point, command, netlist=space.NETLIST):
     """Rewrites the netlist's .param lines with the point's values under a line naming the command."""
     text = Path(netlist).read_text()
@@ -241,6 +251,9 @@ def main(argv=None):
                     write_back(chosen["point"], f"make sizing: trial {chosen['number']} of {args.trials} at seed "
                                                 f"{args.seed}, accepted at every corner")
                     print(f"wrote trial {chosen['number']} into {space.NETLIST.relative_to(space.ROOT)}")
+                    for sizes in uncatalogued(chosen["point"]):
+                        print("the catalogue must sign off inductor w {:g} s {:g} d {:g} nr_r {} before "
+                              "make inductor-model".format(*sizes))
     except (FigureError, space.SpaceError, OSError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,131 @@
+Sizing study
+============
+
+The equalizer's sizes are found by an Optuna study (`heslopecells/sizing/`), a seeded TPE search with a fixed number of trials that simulates every trial in batch ngspice. The study starts from the netlist's own sizes, searches the ranges below, scores each trial by its worst normalised margin at five corners, judges its best trials again at all 35 corners of the specification, and writes the accepted point back into the `.param` lines of `cells/equalizer.spice` under a line that names the command. `make sizing` runs it and redraws the convergence plot.
+
+Search space
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - Range
+     - Drawn as
+   * - q1_nx
+     - 6 to 10 emitters
+     - each of Q1's two npn13G2 devices, 0.07 x 0.9 µm emitters
+   * - q2_nx
+     - 4 to 10 emitters
+     - Q2
+   * - ic1_ma
+     - 8.0 to 12.5 mA in 0.1 mA steps
+     - Q1's design collector current, set by the bias reference
+   * - r_f
+     - 8 to 60 Ω, log scale
+     - parallel rppd segments w 4 µm, at least two, as many as the kit's least length needs
+   * - r_m
+     - 50 to 250 Ω, log scale
+     - two parallel rppd segments w 2 µm
+   * - c_m
+     - 120 to 400 fF, log scale
+     - two square cap_cmim units
+   * - c_f
+     - 300 to 1200 fF, log scale
+     - two square cap_cmim units
+   * - L_CH, L_B, L_M, L_F
+     - turns and width, and a fraction u from 0 to 1
+     - an inductor2 set with s 2.1 µm and d a whole µm
+
+Each inductor's turns and width are one categorical variable, a family such as 2 turns of 6 µm. A family is offered only where the kit's PCell draws it inside the inductor's window of low-frequency inductance, from the kit's least d (below which the PCell silently raises d off grid) up to the d at which the set's self-resonance falls to 20 GHz or d reaches 300 µm. The fraction u places the inductance on a log scale across what the family draws inside the window, and d is the whole µm that gives the inductance nearest to it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inductor
+     - Window (nH, Greenhouse)
+     - Turns
+     - Widths (µm)
+   * - L_CH
+     - 0.7 to 2.0
+     - 2, 3
+     - 4, 6, 8
+   * - L_B
+     - 0.5 to 1.8
+     - 2, 3
+     - 4, 6, 8
+   * - L_M
+     - 0.15 to 0.6
+     - 1, 2
+     - 4, 6, 8
+   * - L_F
+     - 0.5 to 2.0
+     - 2, 3
+     - 4, 6, 8
+
+The other sizes follow from the point by these rules.
+
+* C_IN resonates with L_CH (its model's inductance at 10 GHz) at 6.50 GHz, as in the hand sizing.
+* Q_REF keeps one emitter, so the reference current is I_C1 / (2 q1_nx), and R_BREF is 2 q1_nx times R_B (1 kΩ).
+* The pmos mirror's input current is a quarter of the reference current. R_CAS, R_REF and R_DROP scale inversely with it from their hand values at 145 µA (2.70 kΩ, 10.3 kΩ and 499 Ω), which holds the cascode 0.39 V below the mirror's input.
+* Resistor lengths and capacitor sides are rounded to 0.01 µm. A size under the kit's least rppd length or cmim side fails the trial's rules.
+
+Trials
+------
+
+A trial runs one deck per corner, `benches/trial.sp` under the corner's model and temperature lines, which loads the models once and runs every analysis in one `.control` block. At code 8 it takes the operating point with the supply current and a `.noise` run. At each code from 0 to 15 it takes an operating point, prints the voltage of every net of every npn13G2 and sg13_lv device, and writes the `.sp` two-port from 0.1 to 40 GHz. It ends with a 104-period transient at 12 GHz and code 8 at the p1db row's input level, −6 dBm, whose last four periods give the output power. Each run has its own folder and one thread, and the study's process pool runs seven at a time.
+
+The figures come from the benches' own post-step code: `sparameters.code_results` for the gain, slope and match at code 8 and μ over every code, `trim.table_figures` for the span and steps, `noise.noise_figure_db` for NF referred to 290 K, and `soa.worst_over_codes` for vce and lv_voltage. The port's own 50 Ω is noiseless in `.noise`, so the study adds the source's 4kT·50 Ω to the input-referred density before the noise post step. The compression at −6 dBm is S21 at 12 GHz less the transient's gain there. It stands in for the p1db row, because a full power sweep takes two to three minutes a corner.
+
+A trial whose rules fail (a size the kit cannot draw) or whose run fails at any corner is pruned, with the reason kept in the trial's record (`build/sizing/trials.jsonl`). It is never scored.
+
+Objective
+---------
+
+Every margin is normalised by a scale that stands for a comfortable margin of its row, positive where the row is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin
+     - Limit
+     - Scale
+   * - s21_12g
+     - at least 8 dB
+     - 2 dB
+   * - slope
+     - at least 0.7 dB/GHz
+     - 0.2 dB/GHz
+   * - s11, s22
+     - at most −10 dB
+     - 3 dB
+   * - nf_12g
+     - at most 4.5 dB
+     - 1 dB
+   * - mu
+     - at least 1.001
+     - 0.05
+   * - supply_current
+     - at most 16 mA
+     - 2 mA
+   * - vce, lv_voltage
+     - at most 1.6 V and 1.32 V
+     - 0.05 V
+   * - slope at code 15
+     - at least 0.9 dB/GHz
+     - 0.2 dB/GHz
+   * - smallest trim step
+     - more than 0
+     - 0.005 dB/GHz
+   * - trim_span (stretch)
+     - at least 0.3 dB/GHz
+     - 0.1 dB/GHz
+   * - compression at −6 dBm (stretch, for p1db)
+     - at most 1 dB
+     - 1 dB
+
+The limits are read from the specification, except the two calibration margins. The calibration converges where the slope at code 15 passes the target with its guard band (architecture, Slope trim). The guard band is not set yet, because the cal bench that sets it is not built, so the study holds 0.2 dB/GHz above the 0.7 dB/GHz target. That covers 2 mV of residual offset at 200 mV of tone (0.02 dB/GHz) but not at 30 mV (0.26 dB/GHz, design review S4). The smallest step keeps the trim monotonic, which the successive approximation needs.
+
+The score of a trial is the least binding margin over the rows and corners, plus 0.25 times the least stretch margin where that is negative, plus 0.05 times the mean of the binding margins (each capped at 1). The stretch term trades gain above the S21 row for compression, as a tt probe with 18 dB of gain compressed at about −10.5 dBm, but earns nothing once the stretch rows are met. The last term only tells apart trials whose least margin is the same row, such as vce, which the trim window sets and the study does not search.
+
+The study runs at tt and at four extreme corners, chosen from the worst figures of the equalizer sign-off run of commit bae57ce: ss_bww_85 (vce, at code 0), ss_bwb_m40 (s11 and the smallest trim step), ff_bbw_85 (s21_12g and s22) and ff_bwb_m40 (supply current). The best four trials and the start are then judged again at all 35 corners, and the best of them by that score is the accepted point.

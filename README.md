@@ -47,6 +47,20 @@ The output network study derives the equations of filter (d), compares the four 
 
 `make study` reruns the study. It rewrites `doc/filters.png`, `doc/starting_point.png` and the two starting points in `cells/` (`equalizer_start.param` in the paper form, `equalizer_start_notch.param` in the notch form), which are committed with their generator.
 
+## Sizing study
+
+The equalizer's sizes come from an Optuna study, described with its results in the Sizing study document.
+
+| Module | Contents |
+|---|---|
+| `heslopecells/sizing/space.py` | the search space and the rules from a point to the `.param` values |
+| `heslopecells/sizing/trial.py` | one trial at one corner: `benches/trial.sp` under the corner's header, its figures from the benches' post steps |
+| `heslopecells/sizing/objective.py` | the normalised margins and the score |
+| `heslopecells/sizing/study.py` | the seeded TPE study, the judging of its best trials at every corner and the write-back |
+| `heslopecells/sizing/plot.py` | the convergence plot, `doc/sizing.png` |
+
+`make sizing` runs the study (about 70 minutes on 8 cores), writes the accepted point into `cells/equalizer.spice` and redraws `doc/sizing.png`, which is committed with its generator. `make sizing-plot` redraws the plot from the last run's `build/sizing/trials.jsonl`. The unit tests run a short form, three trials at two corners, twice with the same seed.
+
 ## Set-up
 
 The machine must have ngspice, KLayout, Magic, Netgen, Python 3.11 with its venv module and the `signoff` command on its PATH, and PDK_ROOT must name the folder that holds ihp-sg13g2. Every make target that runs Python first creates the virtual environment `.venv` and installs the package with its test extras when they are missing or older than `pyproject.toml` (`make setup` does only that), and puts `.venv/bin` first on the PATH of what it runs, so that signoff's post steps find the package. `make` and `make test` are therefore the whole set-up. `.ci/run` also installs make, patch and the venv module from apt when they are missing.
@@ -56,6 +70,7 @@ The machine must have ngspice, KLayout, Magic, Netgen, Python 3.11 with its venv
 | `make` | draws every layout and writes every schematic into `build/`, runs the project's ring and dummy check, and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | runs the unit tests, the ring and dummy check and the same sign-off, and fails when any `signoff run` ends in SIGNOFF FAIL or SIGNOFF ERROR |
 | `make study` | reruns the output network study and rewrites its plots and starting points |
+| `make sizing` | reruns the sizing study and writes its accepted point into the equalizer's `.param` lines |
 
 ## Sign-off
 
