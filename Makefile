@@ -7,7 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SYSTEM_PATH := $(PATH)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup layouts check-layout signoff test unit clean study filter-plots starting-point inductor-model
+.PHONY: all setup layouts check-layout signoff test unit clean study filter-plots starting-point inductor-model \
+	bench-sizing
 
 all: layouts check-layout signoff
 
@@ -45,6 +46,11 @@ filter-plots: $(INSTALLED)
 
 starting-point: $(INSTALLED)
 	$(PYTHON) -m heslopecells.analysis.starting_point --run build/study/port --write --plot doc/starting_point.png
+
+# trials per minute of the sizing trial bench, one model load a corner against a load for every analysis; not
+# part of test
+bench-sizing: $(INSTALLED)
+	$(PYTHON) -m heslopecells.sizing.bench --run build/bench-sizing
 
 unit: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
