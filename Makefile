@@ -8,7 +8,7 @@ SYSTEM_PATH := $(PATH)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup layouts check-layout signoff test unit clean study filter-plots starting-point inductor-model \
-	sizing sizing-plot
+	sizing sizing-plot bench-sizing
 
 all: layouts check-layout signoff
 
@@ -54,6 +54,10 @@ sizing: $(INSTALLED)
 
 sizing-plot: $(INSTALLED)
 	$(PYTHON) -m heslopecells.sizing.plot build/sizing/trials.jsonl --plot doc/sizing.png
+
+# trials per minute of the trial bench with one model load a corner against a load for every analysis
+bench-sizing: $(INSTALLED)
+	$(PYTHON) -m heslopecells.sizing.bench --run build/bench-sizing
 
 unit: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests

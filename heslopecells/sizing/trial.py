@@ -104,18 +104,25 @@ def inductor_sets(text):
     return sorted(found)
 
 
-def figures(log, folder, nets, found, temp, level):
-    """Every figure of one corner's run, from the post steps of the sp, trim, noise, op and soa benches."""
-    networks = sparameters.networks(folder, CODES)
+def figures(log, folder, nets, found, temp, level, per_code=None):
+    """Every figure of one corner's run, from the post steps of the sp, trim, noise, op and soa benches. The soa
+    voltages of each code are read from the log unless given, code by code."""
+    try:
+        networks = sparameters.networks(folder, CODES)
+    except OSError as error:
+        raise FigureError(f"no code file {error.filename} ({error.strerror or error})") from None
     result = sparameters.code_results(networks, ROW_CODE)
     result |= trim.table_figures([twoport.slope_db_per_ghz(network) for network in networks])
+
     # the ports are noiseless, so the source's own noise is added before the noise bench's referral to 290 K
     source = 4 * noise.BOLTZMANN * (temp + noise.KELVIN) * PORT_OHM
     result |= {f"nf_{point}_db": noise.noise_figure_db(figure(log, f"dut_{point}_v2hz") + source, temp)
                for point in noise.POINTS}
     result["ivcc_ma"] = figure(log, "ivcc_ma")
-    per_code = [soa.worst(found, volts) for volts in soa.code_voltages(log, nets, CODES)]
-    result |= {name: value for name, (value, *_) in soa.worst_over_codes(per_code).items()}
+    if per_code is None:
+        per_code = soa.code_voltages(log, nets, CODES)
+    worst = soa.worst_over_codes([soa.worst(found, volts) for volts in per_code])
+    result |= {name: value for name, (value, *_) in worst.items()}
     result["compression_db"] = result["s21_12g_db"] - (figure(log, "pout_row_dbm") - level)
     return result
 
