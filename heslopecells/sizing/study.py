@@ -20,7 +20,7 @@ from . import objective, space, trial
 # tt and the corners of the worst figures in the equalizer sign-off of commit bae57ce (Sizing document)
 CORNERS = ("tt", "ss_bww_85", "ss_bwb_m40", "ff_bbw_85", "ff_bwb_m40")
 TRIALS = 160
-STARTUP = 20
+STARTUP = 10
 BATCH = 7
 ACCEPT = 4
 SEED = 11
@@ -87,7 +87,7 @@ def run_study(pool, trials=TRIALS, corners=CORNERS, seed=SEED, batch=BATCH, fold
     if outside := space.inside(start):
         raise FigureError(f"the netlist's point lies outside the search space at {', '.join(outside)}")
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=startup, multivariate=True)
+    sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=startup, multivariate=True, constant_liar=True)
     study = optuna.create_study(direction="maximize", sampler=sampler)
     study.enqueue_trial(start)
     records = []
