@@ -19,10 +19,10 @@ D_MOST = 300.0
 INDUCTORS = ("lch", "lb", "lm", "lf")
 
 # integer and float ranges; floats searched on a log scale
-INTEGERS = {"q1_nx": (8, 10), "q2_nx": (6, 10)}
-FLOATS = {"ic1_ma": (9.0, 12.5), "r_f": (15.0, 45.0), "r_m": (60.0, 140.0), "c_m_ff": (150.0, 280.0),
-          "c_f_ff": (450.0, 950.0)}
-INDUCTANCE_NH = {"lch": (0.95, 1.6), "lb": (0.8, 1.5), "lm": (0.2, 0.45), "lf": (0.8, 1.6)}
+INTEGERS = {"q1_nx": (9, 10), "q2_nx": (8, 10)}
+FLOATS = {"ic1_ma": (10.5, 12.5), "r_f": (20.0, 32.0), "r_m": (68.0, 100.0), "c_m_ff": (170.0, 245.0),
+          "c_f_ff": (550.0, 800.0)}
+INDUCTANCE_NH = {"lch": (1.05, 1.45), "lb": (0.95, 1.35), "lm": (0.26, 0.38), "lf": (0.95, 1.35)}
 # sets whose self-resonance falls under this are left out
 LEAST_RESONANCE_HZ = 20e9
 TURNS = {"lch": (2, 3), "lb": (2, 3), "lm": (1, 2), "lf": (2, 3)}
