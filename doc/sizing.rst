@@ -13,25 +13,25 @@ Search space
      - Range
      - Drawn as
    * - q1_nx
-     - 6 to 10 emitters
+     - 9 to 10 emitters
      - each of Q1's two npn13G2 devices, 0.07 x 0.9 µm emitters
    * - q2_nx
-     - 4 to 10 emitters
+     - 8 to 10 emitters
      - Q2
    * - ic1_ma
-     - 8.0 to 12.5 mA in 0.1 mA steps
+     - 10.5 to 12.5 mA in 0.1 mA steps
      - Q1's design collector current, set by the bias reference
    * - r_f
-     - 8 to 60 Ω, log scale
+     - 20 to 32 Ω, log scale
      - parallel rppd segments w 4 µm, at least two, as many as the kit's least length needs
    * - r_m
-     - 50 to 250 Ω, log scale
+     - 68 to 100 Ω, log scale
      - two parallel rppd segments w 2 µm
    * - c_m
-     - 120 to 400 fF, log scale
+     - 170 to 245 fF, log scale
      - two square cap_cmim units
    * - c_f
-     - 300 to 1200 fF, log scale
+     - 550 to 800 fF, log scale
      - two square cap_cmim units
    * - L_CH, L_B, L_M, L_F
      - turns and width, and a fraction u from 0 to 1
@@ -44,24 +44,26 @@ Each inductor's turns and width are one categorical variable, a family such as 2
 
    * - Inductor
      - Window (nH, Greenhouse)
-     - Turns
-     - Widths (µm)
+     - Families offered (turns x width in µm)
+     - Hand set
    * - L_CH
-     - 0.7 to 2.0
-     - 2, 3
-     - 4, 6, 8
+     - 1.05 to 1.45
+     - 2 x 4, 2 x 6, 2 x 8, 3 x 4 (from 1.25 nH)
+     - 2 x 6, d 140 µm, 1.25 nH
    * - L_B
-     - 0.5 to 1.8
-     - 2, 3
-     - 4, 6, 8
+     - 0.95 to 1.35
+     - 2 x 4, 2 x 6, 2 x 8, 3 x 4 (from 1.25 nH)
+     - 2 x 6, d 130 µm, 1.14 nH
    * - L_M
-     - 0.15 to 0.6
-     - 1, 2
-     - 4, 6, 8
+     - 0.26 to 0.38
+     - 1 x 4, 1 x 6, 1 x 8, 2 x 4 (from 0.34 nH)
+     - 1 x 6, d 124 µm, 0.32 nH
    * - L_F
-     - 0.5 to 2.0
-     - 2, 3
-     - 4, 6, 8
+     - 0.95 to 1.35
+     - 2 x 4, 2 x 6, 2 x 8, 3 x 4 (from 1.25 nH)
+     - 2 x 6, d 130 µm, 1.14 nH
+
+The turns offered are 2 and 3 for L_CH, L_B and L_F and 1 and 2 for L_M, at widths of 4, 6 and 8 µm. 3 turns of 6 or 8 µm draw nothing inside the windows.
 
 The other sizes follow from the point by these rules.
 

@@ -277,9 +277,10 @@ def point_of(text):
         number = {name: si(word) for name, word in written.items()}
         point = {"q1_nx": int(number["q1_nx"]), "q2_nx": int(number["q2_nx"]), "ic1_ma": number["ic1_design"] * 1e3}
         for name in INDUCTORS:
-            w, d, turns = number[f"{name}_w"] * 1e6, number[f"{name}_d"] * 1e6, int(number[f"{name}_n"])
+            w, d = round(number[f"{name}_w"] * 1e6, 3), round(number[f"{name}_d"] * 1e6, 3)
+            turns = int(number[f"{name}_n"])
             low, high = window(name, turns, w)
-            position = math.log(inductance_nh(w, round(d, 3), turns) / low) / math.log(high / low)
+            position = math.log(inductance_nh(w, d, turns) / low) / math.log(high / low)
             point |= {f"{name}_set": label(turns, w), f"{name}_u": position}
         point["r_m"] = rppd_array.segment_ohm(2.0, number["rm_l"] * 1e6) / number["rm_n"]
         point["r_f"] = rppd_array.segment_ohm(4.0, number["rf_l"] * 1e6) / number["rf_n"]
