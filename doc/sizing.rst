@@ -131,3 +131,14 @@ The limits are read from the specification, except the two calibration margins. 
 The score of a trial is the least binding margin over the rows and corners, plus 0.25 times the least stretch margin where that is negative, plus 0.05 times the mean of the binding margins (each capped at 1). The stretch term trades gain above the S21 row for compression, as a tt probe with 18 dB of gain compressed at about −10.5 dBm, but earns nothing once the stretch rows are met. The last term only tells apart trials whose least margin is the same row, such as vce, which the trim window sets and the study does not search.
 
 The study runs at tt and at four extreme corners, chosen from the worst figures of the equalizer sign-off run of commit bae57ce: ss_bww_85 (vce, at code 0), ss_bwb_m40 (s11 and the smallest trim step), ff_bbw_85 (s21_12g and s22) and ff_bwb_m40 (supply current). The best four trials and the start are then judged again at all 35 corners, and the best of them by that score is the accepted point.
+
+Not searched
+------------
+
+The study leaves these sizes as the hand sizing set them.
+
+* The trim: the varactor bank's unit count and size, the reference and sense dividers that set the window of V_CE2, the DAC's unit current and the OTA. The vce margin at code 0 and the smallest trim step at the top codes are set there, so they bound the score wherever the searched sizes leave the other rows above them.
+* L_E (one turn of 6 µm, d 40 µm), the bias and supply bypass capacitors, C_B2, R_B, R_SH and the detector taps.
+* The spacing s of every inductor (2.1 µm, the kit's least).
+* The mismatch samples and the other 30 corners, which only the judging of the best trials and the sign-off see.
+* Input P1dB itself. The compression at −6 dBm stands in for it at the study's corners.

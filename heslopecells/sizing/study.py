@@ -18,8 +18,8 @@ from ..sim.figures import FigureError
 from . import objective, space, trial
 
 # tt and the corners of the worst figures in the equalizer sign-off of commit bae57ce (Sizing document)
-CORNERS = ("tt", "ss_bww_85", "ss_bwb_m40", "ff_bbw_85", "ff_bwb_m40")
-TRIALS = 160
+CORNERS = ("tt", "ss_bww_85", "ss_bwb_m40", "ff_bbw_85", "ff_bww_85")
+TRIALS = 140
 STARTUP = 10
 BATCH = 7
 ACCEPT = 4
@@ -225,6 +225,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.trials < 1 or args.batch < 1:
         parser.error("--trials and --batch must be 1 or more")
+    if args.write and args.accept < 1:
+        parser.error("--write takes the point accepted at every corner, so it needs --accept")
     try:
         folder = Path(args.run)
         if folder.exists():
