@@ -47,7 +47,7 @@ filter-plots: $(INSTALLED)
 starting-point: $(INSTALLED)
 	$(PYTHON) -m heslopecells.analysis.starting_point --run build/study/port --write --plot doc/starting_point.png
 
-# optuna sizing study (about 70 min on 8 cores): rewrites the .param lines of cells/equalizer.spice and doc/sizing.png
+# optuna sizing study (about an hour on 8 cores): rewrites the .param lines of cells/equalizer.spice and doc/sizing.png
 sizing: $(INSTALLED)
 	$(PYTHON) -m heslopecells.sizing.study --accept 4 --write --run build/sizing
 	$(MAKE) sizing-plot

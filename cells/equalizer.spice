@@ -1,5 +1,5 @@
 * equalizer: cascode with double-tuned input and filter (d) output network, 2.5 V, 4-bit slope trim
-* hand sizes (Equalizer document, Sizing) until the sizing study rewrites the .param lines
+* sizes written by the sizing study (python -m heslopecells.sizing.study --accept 4 at commit 475ffd5: trial 126 of 140 at seed 11, accepted at every corner); edit the study, not these lines
 * inductors are inductor2 sets of the primitives catalogue (w s d um, turns), capacitors m units of cap_cmim,
 * resistors m parallel rppd segments
 
@@ -7,25 +7,25 @@
 .param q1_nx=10 q2_nx=10
 
 * input match
-.param cin_side=12.02u
+.param cin_side=12.01u
 .param lch_w=6u lch_s=2.1u lch_d=140u lch_n=2
-.param lb_w=6u lb_s=2.1u lb_d=130u lb_n=2
+.param lb_w=6u lb_s=2.1u lb_d=145u lb_n=2
 .param le_w=6u le_s=2.1u le_d=40u le_n=1
 .param byp_side=22.31u
 
 * output network
-.param lm_w=6u lm_s=2.1u lm_d=124u lm_n=1
-.param rm_w=2u rm_l=1u rm_n=2
-.param cm_side=8.19u
-.param rf_w=4u rf_l=0.5u rf_n=2
-.param lf_w=6u lf_s=2.1u lf_d=130u lf_n=2
-.param cf_side=14.84u
+.param lm_w=6u lm_s=2.1u lm_d=123u lm_n=1
+.param rm_w=2u rm_l=0.95u rm_n=2
+.param cm_side=8.46u
+.param rf_w=4u rf_l=0.74u rf_n=3
+.param lf_w=6u lf_s=2.1u lf_d=132u lf_n=2
+.param cf_side=14.86u
 .param rsh_l=7.4u tap_side=3.5u
 
-* bias: Nx 1 reference at 1:20, pushed by 4 x 145 uA from the cascoded pmos mirror
+* bias: Nx 1 reference at 1:(2 q1_nx), pushed by 4 x 134 uA from the cascoded pmos mirror
 .param rb_l=3.6u rbref_l=38.65u
-.param rcas_l=10.18u rref_l=39.6u rdrop_l=1.66u
-.param ic1_design=11.6m
+.param rcas_l=11.05u rref_l=42.93u rdrop_l=1.82u
+.param ic1_design=10.7m
 
 * slope trim: 0.9 V reference, sense divider on Q2's emitter (code 0 at 0.94 V, 32 mV a code),
 * dac chain at 20 uA (10 uA a unit), ota drain resistors, ota tail in dac units

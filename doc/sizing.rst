@@ -130,7 +130,7 @@ The limits are read from the specification, except the two calibration margins. 
 
 The score of a trial is the least binding margin over the rows and corners, plus 0.25 times the least stretch margin where that is negative, plus 0.05 times the mean of the binding margins (each capped at 1). The stretch term trades gain above the S21 row for compression, as a tt probe with 18 dB of gain compressed at about −10.5 dBm, but earns nothing once the stretch rows are met. The last term only tells apart trials whose least margin is the same row, such as vce, which the trim window sets and the study does not search.
 
-The study runs at tt and at four extreme corners, chosen from the worst figures of the equalizer sign-off run of commit bae57ce: ss_bww_85 (vce, at code 0), ss_bwb_m40 (s11 and the smallest trim step), ff_bbw_85 (s21_12g and s22) and ff_bwb_m40 (supply current). The best four trials and the start are then judged again at all 35 corners, and the best of them by that score is the accepted point.
+The study runs at tt and at four extreme corners, chosen from the worst figures of the equalizer sign-off run of commit bae57ce: ss_bww_85 (vce, at code 0), ss_bwb_m40 (s11 and the smallest trim step), ff_bbw_85 (s21_12g and s22) and ff_bww_85 (slope, nf_12g and the slope at code 15). The best four trials and the start are then judged again at all 35 corners, and the best of them by that score is the accepted point.
 
 Not searched
 ------------
