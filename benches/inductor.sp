@@ -18,6 +18,12 @@ V7 in7 0 dc 0 ac 1
 X7 in7 0 0 inductor_w6_s2p1_d130_n2
 V8 in8 0 dc 0 ac 1
 X8 in8 0 0 inductor_w6_s2p1_d140_n2
+V9 in9 0 dc 0 ac 1
+X9 in9 0 0 inductor_w6_s2p1_d123_n1
+V10 in10 0 dc 0 ac 1
+X10 in10 0 0 inductor_w6_s2p1_d132_n2
+V11 in11 0 dc 0 ac 1
+X11 in11 0 0 inductor_w6_s2p1_d145_n2
 
 .control
 ac lin 1 10g 10g
@@ -53,6 +59,18 @@ let z8 = -1/i(v8)
 let inductor_w6_s2p1_d140_n2_l_nh = 1e9*imag(z8)/(2*pi*real(frequency))
 let inductor_w6_s2p1_d140_n2_q = imag(z8)/real(z8)
 print inductor_w6_s2p1_d140_n2_l_nh inductor_w6_s2p1_d140_n2_q
+let z9 = -1/i(v9)
+let inductor_w6_s2p1_d123_n1_l_nh = 1e9*imag(z9)/(2*pi*real(frequency))
+let inductor_w6_s2p1_d123_n1_q = imag(z9)/real(z9)
+print inductor_w6_s2p1_d123_n1_l_nh inductor_w6_s2p1_d123_n1_q
+let z10 = -1/i(v10)
+let inductor_w6_s2p1_d132_n2_l_nh = 1e9*imag(z10)/(2*pi*real(frequency))
+let inductor_w6_s2p1_d132_n2_q = imag(z10)/real(z10)
+print inductor_w6_s2p1_d132_n2_l_nh inductor_w6_s2p1_d132_n2_q
+let z11 = -1/i(v11)
+let inductor_w6_s2p1_d145_n2_l_nh = 1e9*imag(z11)/(2*pi*real(frequency))
+let inductor_w6_s2p1_d145_n2_q = imag(z11)/real(z11)
+print inductor_w6_s2p1_d145_n2_l_nh inductor_w6_s2p1_d145_n2_q
 
 ac dec 200 1g 1t
 let b1 = imag(-i(v1))
@@ -87,6 +105,18 @@ let b8 = imag(-i(v8))
 meas ac inductor_w6_s2p1_d140_n2_srf_hz when b8=0
 let inductor_w6_s2p1_d140_n2_srf_ghz = inductor_w6_s2p1_d140_n2_srf_hz/1e9
 print inductor_w6_s2p1_d140_n2_srf_ghz
+let b9 = imag(-i(v9))
+meas ac inductor_w6_s2p1_d123_n1_srf_hz when b9=0
+let inductor_w6_s2p1_d123_n1_srf_ghz = inductor_w6_s2p1_d123_n1_srf_hz/1e9
+print inductor_w6_s2p1_d123_n1_srf_ghz
+let b10 = imag(-i(v10))
+meas ac inductor_w6_s2p1_d132_n2_srf_hz when b10=0
+let inductor_w6_s2p1_d132_n2_srf_ghz = inductor_w6_s2p1_d132_n2_srf_hz/1e9
+print inductor_w6_s2p1_d132_n2_srf_ghz
+let b11 = imag(-i(v11))
+meas ac inductor_w6_s2p1_d145_n2_srf_hz when b11=0
+let inductor_w6_s2p1_d145_n2_srf_ghz = inductor_w6_s2p1_d145_n2_srf_hz/1e9
+print inductor_w6_s2p1_d145_n2_srf_ghz
 .endc
 
 .end

@@ -265,7 +265,8 @@ def test_cmim_split_ratio_of_one_sample(simulate):
 
 
 INDUCTORS = ["inductor_w6_s2p1_d80_n1", "inductor_w6_s2p5_d80_n2", "inductor_w8_s2p5_d100_n2", "inductor_w4_s2p1_d80_n3",
-             "inductor_w6_s2p1_d40_n1", "inductor_w6_s2p1_d124_n1", "inductor_w6_s2p1_d130_n2", "inductor_w6_s2p1_d140_n2"]
+             "inductor_w6_s2p1_d40_n1", "inductor_w6_s2p1_d124_n1", "inductor_w6_s2p1_d130_n2", "inductor_w6_s2p1_d140_n2",
+             "inductor_w6_s2p1_d123_n1", "inductor_w6_s2p1_d132_n2", "inductor_w6_s2p1_d145_n2"]
 
 
 def test_inductor_bench_on_known_networks(tmp_path):

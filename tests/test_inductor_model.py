@@ -288,13 +288,15 @@ def test_garbled_itf_fails(text, message):
 # Mohan's forms leave out the leads and underpass, which add 4 to 5 % here, and are fits to field solutions good to a
 # few percent. The sum over the drawn path comes out below them by 0.3 and 7.4 % at 6/2.1/120/1, 1.6 and 5.1 % at
 # 6/2.1/80/1, 6.1 and 5.6 % at 6/2.5/80/2, 5.2 and 4.7 % at 8/2.5/100/2, 7.3 and 6.8 % at 5/2.5/100/3, 8.1 and
-# 7.5 % at 4/2.1/80/3, 0.1 and 7.5 % at 6/2.1/124/1, 5.7 and 6.7 % at 6/2.1/130/2 and 5.4 and 6.7 % at 6/2.1/140/2
-# (Wheeler, current sheet). At 6/2.1/40/1 the leads are a fifth of the whole, and the sum comes out 4.9 and 5.2 %
-# above them. Concentric rings of the same turns without leads come out 5 to 11 % below them too.
+# 7.5 % at 4/2.1/80/3, 0.1 and 7.5 % at 6/2.1/124/1, 5.7 and 6.7 % at 6/2.1/130/2, 5.4 and 6.7 % at 6/2.1/140/2,
+# 0.1 and 7.5 % at 6/2.1/123/1, 5.6 and 6.7 % at 6/2.1/132/2 and 5.2 and 6.8 % at 6/2.1/145/2 (Wheeler, current
+# sheet). At 6/2.1/40/1 the leads are a fifth of the whole, and the sum comes out 4.9 and 5.2 % above them. Concentric
+# rings of the same turns without leads come out 5 to 11 % below them too.
 @pytest.mark.parametrize("sizes, low, high", [
     (ONE_TURN, -0.09, 0.02), (TWO_TURNS, -0.08, -0.03), (SETS[2], -0.07, -0.03), (SETS[3], -0.09, -0.05),
     ((6.0, 2.1, 80.0, 1), -0.07, 0.0), ((4.0, 2.1, 80.0, 3), -0.10, -0.06), ((6.0, 2.1, 40.0, 1), 0.03, 0.07),
     ((6.0, 2.1, 124.0, 1), -0.09, 0.02), ((6.0, 2.1, 130.0, 2), -0.09, -0.04), ((6.0, 2.1, 140.0, 2), -0.09, -0.04),
+    ((6.0, 2.1, 123.0, 1), -0.09, 0.02), ((6.0, 2.1, 132.0, 2), -0.09, -0.04), ((6.0, 2.1, 145.0, 2), -0.09, -0.04),
 ], ids=str)
 def test_greenhouse_against_mohan(sizes, low, high):
     found = inductor.inductance(Spiral.of(*sizes))
