@@ -177,7 +177,7 @@ The geometry is read as a current path. Each metal polygon is turned into centre
 
 ``heslopecells/extract/inductor.py`` (part of ``make layouts``) is the project's own extraction of the inductor cells, which signoff simulates in place of Magic's, since Magic cannot extract an inductor. It reads the same path from the layout, writes the device line with the sizes that the kit's deck reads and ``oxide=0``, and places the oxide and substrate branches beside it, so that the netlist holds the winding's capacitance as wiring. The substrate terminal goes to the labelled ring that taps the substrate around the marker, and without one to an inner node.
 
-The sign-off sets, with the model's figures from ``python -m heslopecells.models.inductor --print`` and the bench at tt, both on commit cc2f15f (L and Q with LB grounded, Q over the five corners). The first four sets give the figures of commit 4b96538 there to the digits shown.
+The sign-off sets, with the model's figures from ``python -m heslopecells.models.inductor --print`` and the bench at tt, both on commit 595c73b (L and Q with LB grounded, Q over the five corners). The first eight sets give the figures of commit cc2f15f there to the digits shown, and the first four those of commit 4b96538.
 
 .. list-table::
    :header-rows: 1
@@ -225,14 +225,14 @@ The sign-off sets, with the model's figures from ``python -m heslopecells.models
      - 243.5
      - 117.64 x 120.64
    * - inductor_w6_s2p1_d124_n1
-     - one turn, L_M (output tank)
+     - one turn, L_M of the hand sizing
      - 0.320
      - 0.899 / 1.830
      - 10.5 (9.2 to 12.4)
      - 88.7
      - 201.64 x 204.64
    * - inductor_w6_s2p1_d130_n2
-     - two turns, L_B and L_F
+     - two turns, L_B and L_F of the hand sizing
      - 1.240
      - 2.514 / 4.477
      - 12.6 (11.2 to 14.8)
@@ -245,10 +245,31 @@ The sign-off sets, with the model's figures from ``python -m heslopecells.models
      - 12.5 (11.1 to 14.6)
      - 32.8
      - 233.86 x 236.86
+   * - inductor_w6_s2p1_d123_n1
+     - one turn, L_M (output tank)
+     - 0.317
+     - 0.893 / 1.818
+     - 10.4 (9.2 to 12.4)
+     - 89.4
+     - 200.64 x 203.64
+   * - inductor_w6_s2p1_d132_n2
+     - two turns, L_F (output series branch)
+     - 1.266
+     - 2.539 / 4.526
+     - 12.6 (11.2 to 14.8)
+     - 34.8
+     - 225.86 x 228.86
+   * - inductor_w6_s2p1_d145_n2
+     - two turns, L_B (Q1's base)
+     - 1.441
+     - 2.697 / 4.848
+     - 12.4 (11.1 to 14.5)
+     - 31.7
+     - 238.86 x 241.86
 
-The three-turn set resonates at 34.0 GHz, below the 40 GHz to which the equalizer's stability row runs. Its oxide capacitance is 55.5 fF, 3.8 times the plate term alone, because at 11.6 um over the substrate the fringe along the winding's outline is as large as the plate, and its turns add 7.4 fF. The equalizer may use that set only where a resonance near 34 GHz leaves its stability row met. The TopVia2 cuts (1.1 ohm each in the ITF) carry 35 % of its R_DC. The two-turn sets of d 130 and 140 um (L_B, L_F and L_CH) do not reach 40 GHz either: they resonate at 35.3 and 32.8 GHz, with oxide capacitances of 70.1 and 74.0 fF, 3.2 times the plate term alone, and turn capacitances of 6.6 and 7.1 fF. The equalizer may use them only where a resonance near 35 or 33 GHz leaves its stability row met.
+The three-turn set resonates at 34.0 GHz, below the 40 GHz to which the equalizer's stability row runs. Its oxide capacitance is 55.5 fF, 3.8 times the plate term alone, because at 11.6 um over the substrate the fringe along the winding's outline is as large as the plate, and its turns add 7.4 fF. The equalizer may use that set only where a resonance near 34 GHz leaves its stability row met. The TopVia2 cuts (1.1 ohm each in the ITF) carry 35 % of its R_DC. The two-turn sets of d 130, 132, 140 and 145 um do not reach 40 GHz either. They resonate at 35.3, 34.8, 32.8 and 31.7 GHz, with oxide capacitances of 70.1, 70.9, 74.0 and 76.0 fF (3.2 times the plate term alone) and turn capacitances of 6.6, 6.7, 7.1 and 7.3 fF. The equalizer may use them only where a resonance near 35 or 32 GHz leaves its stability row met.
 
-Against Mohan's modified Wheeler and current-sheet forms for an octagon ("Simple Accurate Expressions for Planar Spiral Inductances", Sections II and III), which leave out the leads and underpass, the Greenhouse sum comes out 1.6 and 5.1 % lower for the one-turn set, 6.1 and 5.6 % for w 6 with two turns, 5.2 and 4.7 % for w 8 with two turns, 8.1 and 7.5 % for three turns, 0.1 and 7.5 % for d 124 with one turn, and 5.7 and 6.7 % and 5.4 and 6.7 % for d 130 and d 140 with two turns (``tests/test_inductor_model.py``). For d 40 with one turn, whose 34 um leads carry a fifth of its L, the sum comes out 4.9 and 5.2 % higher. Concentric rings of the same turns without leads come out 5 to 11 % below Mohan's forms too, so the gap is the formulas' own and not the leads'.
+Against Mohan's modified Wheeler and current-sheet forms for an octagon ("Simple Accurate Expressions for Planar Spiral Inductances", Sections II and III), which leave out the leads and underpass, the Greenhouse sum comes out 1.6 and 5.1 % lower for the one-turn set, 6.1 and 5.6 % for w 6 with two turns, 5.2 and 4.7 % for w 8 with two turns, 8.1 and 7.5 % for three turns, 0.1 and 7.5 % for d 123 and d 124 with one turn, and 5.7 and 6.7 %, 5.6 and 6.7 %, 5.4 and 6.7 % and 5.2 and 6.8 % for d 130, 132, 140 and 145 with two turns (``tests/test_inductor_model.py``). For d 40 with one turn, whose 34 um leads carry a fifth of its L, the sum comes out 4.9 and 5.2 % higher. Concentric rings of the same turns without leads come out 5 to 11 % below Mohan's forms too, so the gap is the formulas' own and not the leads'.
 
 The model leaves out current crowding and the proximity effect between turns, which raise R at 10 GHz above the skin figure in the multi-turn sets, so their Q is optimistic. It leaves out eddy currents in the substrate and in the closed substrate ring (90 to 115 ohm of Metal1 around the winding), the ring's distance (the substrate R is that of a half space and so an upper estimate), the more conductive epi layer, the change of L with frequency and the dielectric loss of the oxide. It has not been compared with a field solver or a measurement.
 
@@ -270,7 +291,7 @@ A missing or unreadable GDS, a file without exactly one top cell, or a cell with
 Sign-off
 --------
 
-``signoff/primitives.toml`` signs off two or more sizes of each primitive with drc, lvs, pex, a bench of its own and the faults below, at the typical corner and the all-wcs and all-bcs extremes at -40 C and 85 C, on the extracted netlists. Each row's limit was set from the hand calculation in its ``about`` before the bench first ran, with the exceptions below. The cmim deck was run by hand at three corners while it was being debugged, before its rows were committed, and the 3 x 3 array's extracted wiring (4.6 fF) was seen before its wiring allowance was written. The three-turn inductor's self-resonance row was written at 40 GHz from the hand figure and lowered to 33 GHz after the model's own figure (34.0 GHz) was seen, and says so. The inductor's model figures (``--print``) were seen before the bench first ran, after its L and Q rows were written. The same holds for the four sets of d 40, 124, 130 and 140 um. Their two-turn sets' self-resonance rows were written at 40 GHz from the hand figures and lowered to the model's figures less 1 GHz (34.3 and 31.8 GHz) after those were seen. The d 140 set's Q row was written with a floor of 11.6 from the hand figure and lowered to 10.6 after its bench gave 11.15 at 85 C. Each of those rows says so. The figures below are from the sign-off run of commit cc2f15f (SIGNOFF PASS, 18 cells, 43 rows, 6 faults). Its figures for the rows of the first four inductor sets equal those of the run of 4b96538 to the digits shown, and its figures for the rows of the other primitives equal those of the run of 2d706cc. A mismatch row gives the mean and the mean less and plus three sigma of 40 samples.
+``signoff/primitives.toml`` signs off two or more sizes of each primitive with drc, lvs, pex, a bench of its own and the faults below, at the typical corner and the all-wcs and all-bcs extremes at -40 C and 85 C, on the extracted netlists. Each row's limit was set from the hand calculation in its ``about`` before the bench first ran, with the exceptions below. The cmim deck was run by hand at three corners while it was being debugged, before its rows were committed, and the 3 x 3 array's extracted wiring (4.6 fF) was seen before its wiring allowance was written. The three-turn inductor's self-resonance row was written at 40 GHz from the hand figure and lowered to 33 GHz after the model's own figure (34.0 GHz) was seen, and says so. The inductor's model figures (``--print``) were seen before the bench first ran, after its L and Q rows were written. The same holds for the four sets of d 40, 124, 130 and 140 um. Their two-turn sets' self-resonance rows were written at 40 GHz from the hand figures and lowered to the model's figures less 1 GHz (34.3 and 31.8 GHz) after those were seen. The d 140 set's Q row was written with a floor of 11.6 from the hand figure and lowered to 10.6 after its bench gave 11.15 at 85 C. Each of those rows says so. The three sets of d 123, 132 and 145 um came from the sizing study. Their model figures (``--print``) were seen before any of their rows was written, and each row says so. Their L and Q rows hold the hand figures alone, and their two-turn sets' self-resonance rows were written at the model's figures less 1 GHz (33.8 and 30.7 GHz). None of their rows was changed after the bench ran. The figures below are from the sign-off run of commit 595c73b (SIGNOFF FAIL, 21 cells, 52 rows, 6 faults), in which the Q rows of the d 132 and d 145 sets fail at ss_www_85 and every other check and row passes. Its figures for the rows of the eight sets signed off before equal those of the run of cc2f15f to the digits shown, as do its figures for the rows of the other primitives. The run of cc2f15f (SIGNOFF PASS, 18 cells, 43 rows, 6 faults) equals the run of 4b96538 for the first four inductor sets and the run of 2d706cc for the other primitives. A mismatch row gives the mean and the mean less and plus three sigma of 40 samples.
 
 .. list-table::
    :header-rows: 1
@@ -490,12 +511,57 @@ Sign-off
      - 32.8
      - 32.8
      - 32.8
+   * - inductor_w6_s2p1_d123_n1 L at 10 GHz (nH)
+     - 0.287 to 0.456
+     - 0.317
+     - 0.316 (ss_www_m40)
+     - 0.318 (ss_www_85)
+   * - inductor_w6_s2p1_d123_n1 Q at 10 GHz
+     - 7.8 to 18.4
+     - 10.44
+     - 9.22 (ss_www_85)
+     - 12.40 (ss_www_m40)
+   * - inductor_w6_s2p1_d123_n1 self-resonance (GHz)
+     - at least 40
+     - 89.4
+     - 89.4
+     - 89.4
+   * - inductor_w6_s2p1_d132_n2 L at 10 GHz (nH)
+     - 1.058 to 1.556
+     - 1.266
+     - 1.263 (ss_www_m40)
+     - 1.268 (ss_www_85)
+   * - inductor_w6_s2p1_d132_n2 Q at 10 GHz
+     - 11.2 to 26.6
+     - 12.59
+     - 11.197 (ss_www_85), fails
+     - 14.77 (ss_www_m40)
+   * - inductor_w6_s2p1_d132_n2 self-resonance (GHz)
+     - at least 33.8
+     - 34.8
+     - 34.8
+     - 34.8
+   * - inductor_w6_s2p1_d145_n2 L at 10 GHz (nH)
+     - 1.183 to 1.740
+     - 1.441
+     - 1.439 (ss_www_m40)
+     - 1.444 (ss_www_85)
+   * - inductor_w6_s2p1_d145_n2 Q at 10 GHz
+     - 11.8 to 27.8
+     - 12.43
+     - 11.09 (ss_www_85), fails
+     - 14.48 (ss_www_m40)
+   * - inductor_w6_s2p1_d145_n2 self-resonance (GHz)
+     - at least 30.7
+     - 31.7
+     - 31.7
+     - 31.7
 
 Every mirror row lies within its hand figure and allowance. The systematic error of a mirror comes from the drain voltages that differ between input and output, which the ``about`` of each row works out from the square law and the kit's single-unit curves. The DAC's systematic error runs at about 80 % of the hand figure, because the cascode-node offsets are 20 % smaller than the hand linearisation gives, and its input cascode sits at a V_DS of about 0.12 V at ff_bbb_85, at the edge of saturation, which gives the +2 % there. The hand mismatch figures, Pelgrom's law with the kit's own mismatch parameters (a threshold shift of 3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos over the square root of the gate area, a mobility factor of 0.5 % um and 0.33 % um, and width and length shifts of 4 nm and 2 nm that do not scale with area), run about 10 % high for the DAC and 14 % high for the bias mirror against 300 samples of the schematics (a run of commit 154c7e0), because the kit's current moves only 0.57 to 0.87 % for 1 % of length and the DAC's cascode lowers each unit's threshold sensitivity. The comparator load's sigma of 2.85 % is large against the comparator's 4-bit offset trim (Design review of the architecture, S6), and a w 4, l 2 unit would halve it.
 
 The cmim figures differ from the hand calculation by the extracted wiring alone, +1.74 % on the 3 x 3 array and +1.58 % on each half of the split, within the 3.7 % and 3.0 % that the kit's Magic coefficients bound it by. The kit scales only the area term at the corners (1.1 at wcs, 0.9 at bcs). The checkerboard gives both halves of the split the same wiring to within 0.005 %.
 
-The inductors' L at 10 GHz lies from 6.3 % under the current-sheet figure (d 124, one turn) to 5.3 % over it (d 40, one turn, whose leads carry a fifth of its L), within the hand rows. Their Q at tt runs from 5 % over the hand figure (d 40, whose L is over the formula's) to 28 % under it (d 140, two turns), although the model's R at 10 GHz lies within 4 % of the hand R. The difference is the loss in the oxide and substrate branches, whose capacitance the hand figure took as the plate term alone, and which grows with the winding's outline against its L. The three-turn set's Q at 85 C (8.35) is 2 % over its row's floor, and the d 130 set's (11.201) is on its floor of 11.2. The d 140 set's (11.15) lay under its hand floor of 11.6. There the oxide and substrate branches take 22 % of Q (16.0 without them against 12.5 at tt), and its row was lowered to 10.6.
+The inductors' L at 10 GHz lies from 6.3 % under the current-sheet figure (d 123 and d 124, one turn) to 5.3 % over it (d 40, one turn, whose leads carry a fifth of its L), within the hand rows. Their Q at tt runs from 5 % over the hand figure (d 40, whose L is over the formula's) to 30 % under it (d 145, two turns), although the model's R at 10 GHz lies within 4 % of the hand R. The difference is the loss in the oxide and substrate branches, whose capacitance the hand figure took as the plate term alone, and which grows with the winding's outline against its L. The three-turn set's Q at 85 C (8.35) is 2 % over its row's floor, and the d 130 set's (11.201) is on its floor of 11.2. The d 140 set's (11.15) lay under its hand floor of 11.6. There the oxide and substrate branches take 22 % of Q (16.0 without them against 12.5 at tt), and its row was lowered to 10.6. The d 132 and d 145 sets' Q at 85 C (11.197 and 11.09) lie under their hand floors of 11.2 and 11.8, where the same branches take 19 and 23 % of Q (15.6 and 16.2 without them against 12.6 and 12.4 at tt). Those two rows stand as written and fail, so these two sets are not signed off.
 
 The simulated rppd body is 0.59 % below the kit's own figure at tt because the kit's rppd subcircuit widens the segment by 0.006 um and the r3_cmc model widens it again by its own xw of 0.006 um. The kit's npn13G2 mismatch scales the area of every device by agauss(1, 0.1) whatever its Nx, so a larger Nx does not match better in simulation.
 
