@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the first review of the architecture (Design review of the architecture) to its failing case, the fix taken into the design and the bench that covers it. The first review was made by reading the architecture (heslopecells architecture), by hand calculation and by small ngspice runs of single npn13G2 devices, as its introduction states. Findings R5 and R6 also quote a sampled study of filter (d) networks and one five-HBT transient. The equalizer schematic with its slope trim, and its sp, trim, noise, op, soa and p1db benches, now exist. The equalizer sign-off run of commit bae57ce (`signoff run signoff/equalizer.toml`, 35 corners and 40 samples at tt, on the schematic) covers R1 to R5, R7, S1, S5, T1 to T5, N1 and N2 as each row says, and the run of commit 57f1159 covered the schematic before the trim existed. Figures are in the Equalizer document. The rows still name their pending rows, because the layout is not drawn and every equalizer row stays pending until it is.
+This table follows each finding of the first review of the architecture (Design review of the architecture) to its failing case, the fix taken into the design and the bench that covers it. The first review was made by reading the architecture (heslopecells architecture), by hand calculation and by small ngspice runs of single npn13G2 devices, as its introduction states. Findings R5 and R6 also quote a sampled study of filter (d) networks and one five-HBT transient. The equalizer schematic with its slope trim, and its sp, trim, noise, op, soa and p1db benches, now exist. The equalizer sign-off run of commit bae57ce (`signoff run signoff/equalizer.toml`, 35 corners and 40 samples at tt, on the schematic) covers R1 to R5, R7, S1, S5, T1 to T5, N1 and N2 as each row says, and the run of commit 57f1159 covered the schematic before the trim existed. The sizing study then rewrote the sizes (Sizing study), and the run of commit bf9485e on the sized netlist gives the figures of R2, R3 and R5 below and of the Equalizer document. The other rows quote the hand sizing's run, and the sized run meets each of their rows as well. Figures are in the Equalizer document. The rows still name their pending rows, because the layout is not drawn and every equalizer row stays pending until it is.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - An nmos mirror cannot push current into a grounded npn diode, and 1:16 onto Nx = 8 needs half an emitter. β runs from about 220 to 1900, so a 2 kΩ to 4.5 kΩ base feed moves I_C1 from 5.3 mA (wcs, 85 °C) to 8.7 mA (bcs, −40 °C), or draws 17.5 mA at the cold bcs corners if sized at tt.
      - high
      - An Nx = 1 reference at 1:8 with 8 · R_B in its base lead, or an active loop on the core current. The reference is pushed from VCC by a cascoded sg13_lv pmos mirror.
-     - The op bench prints ic1_error_pct against the 11.6 mA design value and ivcc_ma at every corner and sample. In the run of commit bae57ce the supply current is at most 14.67 mA (ff_bwb_m40) and 14.38 mA over 40 samples, under the 16 mA row, but I_C1 runs from −16.5 % (ss_wbw_85) to +15.2 % (ff_bwb_m40) over the corners and from −16.9 % to +14.0 % (σ 8.0 %) over the samples. The rppd reference resistor sets the corner spread and the kit's 10 % area spread of the one-emitter reference the sample spread.
+     - The op bench prints ic1_error_pct against the design value and ivcc_ma at every corner and sample. On the sized netlist (run of commit bf9485e, design value 10.7 mA) the supply current is at most 13.67 mA (ff_bwb_m40) and 13.43 mA over 40 samples, under the 16 mA row, but I_C1 runs from −15.9 % (ss_wbw_85) to +16.0 % (ff_bbb_m40) over the corners and from −16.5 % to +15.2 % (σ 8.3 %) over the samples. The hand sizing (run of commit bae57ce, 11.6 mA) gave −16.5 % to +15.2 % and −16.9 % to +14.0 %. The rppd reference resistor sets the corner spread and the kit's 10 % area spread of the one-emitter reference the sample spread.
      - Equalizer schematic (Nx = 1 reference at 1:20 with 20 R_B in its base, cascoded pmos mirror) and op bench. Not met: held by review:R2, with equalizer:spec:supply_current until the layout exists.
    * - R3
      - Cascode base voltage has no authority over the slope
@@ -37,7 +37,7 @@ First review
      - high
      - The trim acts through an sg13_lv pmos varactor from node X to the bypassed base of Q2, biased by V_CB2, or by steering Q2's current. A span of at least 0.3 dB/GHz that rises monotonically with the code is shown on the schematic before sizing is frozen, and span and monotonicity are margins of the sizing objective.
      - The trim bench (the sp deck at codes 0 to 15, read by the trim post step) at 35 corners in the run of commit bae57ce: the slope rises at every step at every corner, the span is at least 0.349 dB/GHz (ss_bww_m40) and the smallest step 0.0033 dB/GHz (ss_bwb_m40, code 15). `signoff sim signoff/equalizer.toml trim --samples 40` at commit bae57ce gives spans of 0.387 to 0.536 dB/GHz and a smallest step of 0.0041 dB/GHz over 40 samples at tt. test_code_0_slope_against_a_run_with_the_code_forced compares the swept code 0 with a run that holds code 0 from the start.
-     - Twelve-unit varactor bank and trim DAC on the schematic. Span and monotonicity are not yet margins of the sizing objective, so review:R3 stays with brief:sizing:optuna.
+     - Twelve-unit varactor bank and trim DAC on the schematic. The span, the smallest step and the slope at code 15 are margins of the sizing study's objective (Sizing study, Objective), and on the sized netlist (run of commit bf9485e) the slope rises at every step at every corner, with a span of at least 0.330 dB/GHz (ss_bww_m40) and a smallest step of 0.0034 dB/GHz (ss_bwb_m40). Closed: no pending row.
    * - R4
      - One series resonator cannot match 8 to 12 GHz
      - Q1 (Nx = 8, 10 mA) shows 55 − j235 Ω at 8 GHz and 45 − j158 Ω at 12 GHz. L_B tuned at 12 GHz gives S11 = −2.4 dB at 8 GHz. Centred at 9.8 GHz it gives −4.9 dB and −4.7 dB at the band edges.
@@ -51,7 +51,7 @@ First review
      - high
      - The rows a fault fails are found on the sized netlist before its fault entry is written. A named row that does not fail is listed as a miss with its reason, and the design is never weakened to catch it.
      - Each patch applied to the schematic at 35 corners, with every row run on the patched schematic of commit 5b2677b, whose netlist is that of commit bae57ce. R_M tripled (82.3 Ω to 246.9 Ω) fails no row: S22 is at most −10.95 dB (ss_wwb_m40) and the slope at least 1.25 dB/GHz. On the schematic of commit 57f1159, with ten varactor units, it failed s22. C_M at a quarter fails s21_12g (−0.77 dB at ss_bbw_85), s22 (−4.64 dB at ss_bbw_m40) and their two mismatch rows, with the slope at least 2.20 dB/GHz, as equation (4) predicts. The fault entries c_m_quarter_s21, c_m_quarter_s22, c_m_quarter_s21_mc and c_m_quarter_s22_mc each fail their row in the run of commit bae57ce.
-     - Equalizer schematic. The slope is a listed miss for both faults, and R_M tripled a listed miss for every row, to be found again on the sized netlist. Held by review:R5, brief:fault:r_m_tripled and brief:fault:bypass_open.
+     - Equalizer schematic, sized. On the sized netlist (trial bench at 35 corners on each patched point, sign-off run of commit bf9485e) R_M tripled (79.1 Ω to 237.2 Ω) fails no row, with S22 at most −10.38 dB (ss_wwb_m40) and the slope at least 1.05 dB/GHz, and C_M at a quarter fails s21_12g (−0.61 dB) and s22 (−4.20 dB) at every corner and their mismatch rows, with the slope at least 2.13 dB/GHz. Its four fault entries are caught in that run. The slope is a listed miss for both faults, and R_M tripled a listed miss for every row, held by brief:fault:r_m_tripled. The bypass fault comes with the layout (brief:fault:bypass_open).
    * - R6
      - The detected-ratio comparison is swamped by pedestal, law and temperature
      - With detectors on 2.5 V the emitters must rest at 0.9 V or more to keep V_CE ≤ 1.6 V, outside the input range of the 1.2 V comparator. A fixed divider needs k ≈ 0.99, so each mV of error moves the threshold by 0.08 dB/GHz. The threshold moves to 0.59 dB/GHz at −40 °C, 0.79 dB/GHz at 85 °C and 0.60 dB/GHz for a tone 1 dB high. Pedestal mismatch of about 3.7 mV (σ) is ten codes of offset trim, and a trim with shorted inputs never sees it.

@@ -132,6 +132,137 @@ The score of a trial is the least binding margin over the rows and corners, plus
 
 The study runs at tt and at four extreme corners, chosen from the worst figures of the equalizer sign-off run of commit bae57ce: ss_bww_85 (vce, at code 0), ss_bwb_m40 (s11 and the smallest trim step), ff_bbw_85 (s21_12g and s22) and ff_bww_85 (slope, nf_12g and the slope at code 15). The best four trials and the start are then judged again at all 35 corners, and the best of them by that score is the accepted point.
 
+Results
+-------
+
+The accepted point, trial 126, lowers I_C1 from 11.6 to 10.7 mA, raises L_B from 1.24 to 1.44 nH (d 130 to 145 µm) and C_M from 204 to 217 fF, and moves R_M (82.3 to 79.1 Ω), R_F (25.0 to 21.8 Ω, now three segments), L_M (d 124 to 123 µm) and L_F (d 130 to 132 µm). It keeps both emitter counts at ten. The three new inductor sets are signed off in the primitives sign-off run of commit 966e38a.
+
+The table gives the worst figure of each row at the 35 corners before (the hand sizing, equalizer sign-off run of commit bae57ce) and after (the sized netlist, equalizer sign-off run of commit bf9485e), and the normalised margins of the objective at the 35 corners from the judging stage of the study's run. The p1db margin is that of the compression at −6 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Hand sizing, worst at 35 corners
+     - Sized, worst at 35 corners
+     - Margin before
+     - Margin after
+   * - s21_12g
+     - at least 8 dB
+     - 9.46 dB (ff_bbw_85)
+     - 9.39 dB (ff_bbw_85)
+     - +0.729
+     - +0.697
+   * - slope
+     - at least 0.7 dB/GHz
+     - 1.038 dB/GHz (ff_bww_85)
+     - 0.869 dB/GHz (ff_bww_85)
+     - +1.693
+     - +0.843
+   * - s11
+     - at most −10 dB
+     - −12.79 dB (ss_bwb_m40)
+     - −12.37 dB (ff_www_85)
+     - +0.936
+     - +0.790
+   * - s22
+     - at most −10 dB
+     - −12.88 dB (ff_bbw_85)
+     - −12.85 dB (ff_bbw_85)
+     - +0.961
+     - +0.951
+   * - nf_12g
+     - at most 4.5 dB
+     - 2.63 dB (ff_bww_85)
+     - 2.76 dB (ff_bww_85)
+     - +1.874
+     - +1.736
+   * - mu
+     - at least 1.001
+     - 1.048 (ss_wbw_85)
+     - 1.048 (ss_wbw_85)
+     - +0.937
+     - +0.936
+   * - supply_current
+     - at most 16 mA
+     - 14.67 mA (ff_bwb_m40)
+     - 13.67 mA (ff_bwb_m40)
+     - +0.660
+     - +1.167
+   * - vce
+     - at most 1.6 V
+     - 1.569 V (ss_bww_85)
+     - 1.564 V (ss_bww_85)
+     - +0.624
+     - +0.714
+   * - lv_voltage
+     - at most 1.32 V
+     - 1.236 V (ss_bww_m40)
+     - 1.221 V (ss_bww_m40)
+     - +1.681
+     - +1.974
+   * - slope at code 15
+     - at least 0.9 dB/GHz
+     - 1.332 dB/GHz (ff_bww_85)
+     - 1.142 dB/GHz (ff_bww_85)
+     - +2.160
+     - +1.209
+   * - smallest trim step
+     - more than 0
+     - 0.0033 dB/GHz (ss_bwb_m40)
+     - 0.0034 dB/GHz (ss_bwb_m40)
+     - +0.662
+     - +0.681
+   * - trim_span (stretch)
+     - at least 0.3 dB/GHz
+     - 0.349 dB/GHz (ss_bww_m40)
+     - 0.330 dB/GHz (ss_bww_m40)
+     - +0.488
+     - +0.304
+   * - p1db (stretch)
+     - at least −6 dBm
+     - −9.73 dBm (ss_wbw_m40)
+     - −9.65 dBm (ss_wbw_m40)
+     - −0.862
+     - −0.642
+
+The worst binding margin rose from 0.624 (vce at ss_bww_85) to 0.681 (the smallest trim step at ss_bwb_m40), and the score at the 35 corners from 0.452 to 0.564. The study bought supply current, vce, lv_voltage and compression with slope, whose worst corner fell from 1.038 to 0.869 dB/GHz but stays 0.17 dB/GHz above its row, and with trim span, which stays above its stretch row at every corner. s21_12g, s11 and nf_12g lost a little at their worst corners. The P1dB stretch row is still missed at 27 corners, by up to 3.65 dB. Every binding row is met on the schematic at the 35 corners and over the 40 samples, and C_M at a quarter fails s21_12g, s22 and their mismatch rows, as on the hand sizing (Equalizer, Planted faults).
+
+Runs
+----
+
+The accepted point comes from the run of commit 475ffd5 (`python -m heslopecells.sizing.study --accept 4`, 140 trials at seed 11, the first ten random, seven ngspice runs at a time on 8 cores, 35 minutes for the trials and 8 minutes for the judging at every corner). No trial failed or was pruned. The best score at the study's corners rose from 0.523 (trial 0, the hand sizing) to 0.621 (trial 126). Judged at all 35 corners, trial 126 scored 0.564, trials 111, 118 and 135 scored 0.547, 0.545 and 0.535, and the hand sizing 0.452, so trial 126 was written into the netlist.
+
+.. figure:: sizing.png
+
+   Score of each trial and the best so far (left), and the worst margin of each row at the study's corners for the start and the best trial (right), from the run of commit 475ffd5.
+
+Three earlier runs were stopped or not taken, and their lessons are in the settings above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Change
+     - Outcome
+   * - 3692325
+     - ranges several times wider (q1_nx from 6, R_M 50 to 250 Ω, C_F 300 to 1200 fF and so on), 20 random trials
+     - stopped after 35 trials, none of whose 34 other points met every row at the study's corners
+   * - 8778757
+     - ranges about half as wide, 10 random trials
+     - stopped after 14 trials, with the same outcome for all 13 other points
+   * - 48495e4
+     - the ranges above, with ff_bwb_m40 (supply current) in place of ff_bww_85
+     - 160 trials, best score 0.603 at the study's corners, but at all 35 corners the four best trials scored 0.394 to −0.119 against 0.452 for the hand sizing, because their slope fell at ff_www_85 (margin 0.08 to 0.58 against 1.69), a corner the study did not run, so the corner of least slope took the place of ff_bwb_m40
+
+Benchmark
+---------
+
+`make bench-sizing` (`heslopecells/sizing/bench.py`) runs the same trials, the netlist's point and three points of a seeded random sampler, at the study's five corners in two ways side by side: the one-run deck of the study, and the same deck split into 35 runs a corner (the op and noise at code 8, an op and an sp at each code, and the transient), each of which loads the models again. Both use seven workers, and both read their figures through the same post steps, which must agree to 1e-6 or the command fails. In the run of commit 966e38a on 8 cores the one-run deck took 60.8 s for 20 ngspice runs (3.95 trials a minute) and the split decks 96.8 s for 700 runs (2.48 trials a minute), a ratio of 1.59, with every figure equal. A run that only starts ngspice and loads the models took 0.30 s here, and one that also solves the operating point 0.56 s. The split decks make 34 more runs a corner, 10 to 19 s of work, which over 20 corner runs on seven workers accounts for the 36 s between the modes.
+
+The unit tests run a short form of the study, three trials at tt and ss_bww_85 with the seed fixed and two workers, twice, and require the same points and the same best trial (test_short_study_finds_the_same_best_trial_twice).
+
 Not searched
 ------------
 
