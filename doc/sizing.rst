@@ -126,16 +126,16 @@ Every margin is normalised by a scale that stands for a comfortable margin of it
      - at most 1 dB
      - 1 dB
 
-The limits are read from the specification, except the two calibration margins. The calibration converges where the slope at code 15 passes the target with its guard band (architecture, Slope trim). The guard band is not set yet, because the cal bench that sets it is not built, so the study holds 0.2 dB/GHz above the 0.7 dB/GHz target. That covers 2 mV of residual offset at 200 mV of tone (0.02 dB/GHz) but not at 30 mV (0.26 dB/GHz, design review S4). The smallest step keeps the trim monotonic, which the successive approximation needs.
+The limits are read from the specification, except the two calibration margins. The calibration converges where the slope at code 15 passes the target with its guard band (heslopecells architecture, Slope trim). The guard band is not set yet, because the cal bench that sets it is not built, so the study holds 0.2 dB/GHz above the 0.7 dB/GHz target. That covers 2 mV of residual offset at 200 mV of tone (0.02 dB/GHz) but not at 30 mV (0.26 dB/GHz, design review S4). The smallest step keeps the trim monotonic, which the successive approximation needs.
 
-The score of a trial is the least binding margin over the rows and corners, plus 0.25 times the least stretch margin where that is negative, plus 0.05 times the mean of the binding margins (each capped at 1). The stretch term trades gain above the S21 row for compression, as a tt probe with 18 dB of gain compressed at about −10.5 dBm, but earns nothing once the stretch rows are met. The last term only tells apart trials whose least margin is the same row, such as vce, which the trim window sets and the study does not search.
+The score of a trial is the least binding margin over the rows and corners, plus 0.25 times the least stretch margin where that is negative, plus 0.05 times the mean of the binding margins (each capped at 1). The stretch term trades gain above the S21 row for compression, because a tt probe with 18 dB of gain compressed at about −10.5 dBm (heslopecells architecture, Sizing), but earns nothing once the stretch rows are met. The last term separates trials whose least margin is set by the same row, such as vce, which the trim window sets and the study does not search.
 
 The study runs at tt and at four extreme corners, chosen from the worst figures of the equalizer sign-off run of commit bae57ce: ss_bww_85 (vce, at code 0), ss_bwb_m40 (s11 and the smallest trim step), ff_bbw_85 (s21_12g and s22) and ff_bww_85 (slope, nf_12g and the slope at code 15). The best four trials and the start are then judged again at all 35 corners, and the best of them by that score is the accepted point.
 
 Results
 -------
 
-The accepted point, trial 126, lowers I_C1 from 11.6 to 10.7 mA, raises L_B from 1.24 to 1.44 nH (d 130 to 145 µm) and C_M from 204 to 217 fF, and moves R_M (82.3 to 79.1 Ω), R_F (25.0 to 21.8 Ω, now three segments), L_M (d 124 to 123 µm) and L_F (d 130 to 132 µm). It keeps both emitter counts at ten. The three new inductor sets are signed off in the primitives sign-off run of commit 966e38a.
+The accepted point, trial 126, lowers I_C1 from 11.6 to 10.7 mA, raises L_B from 1.24 to 1.44 nH (d 130 to 145 µm) and C_M from 204 to 217 fF, and moves R_M (82.3 to 79.1 Ω), R_F (25.0 to 21.8 Ω, now three segments), L_M (d 124 to 123 µm) and L_F (d 130 to 132 µm). It keeps both emitter counts at ten. The three new inductor sets are signed off in the primitives sign-off run of commit 966e38a, with the Q floors of the two two-turn sets lowered after their bench (Primitives, Sign-off).
 
 The table gives the worst figure of each row at the 35 corners before (the hand sizing, equalizer sign-off run of commit bae57ce) and after (the sized netlist, equalizer sign-off run of commit bf9485e), and the normalised margins of the objective at the 35 corners from the judging stage of the study's run. The p1db margin is that of the compression at −6 dBm.
 
