@@ -8,7 +8,6 @@ from pathlib import Path
 from ..models import inductor as inductor_model
 from ..primitives import cmim_array, rppd_array
 from ..primitives import inductor as inductor_primitive
-from ..sim.figures import FigureError
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "cells" / "equalizer.spice"
@@ -18,7 +17,7 @@ D_STEP = 10.0
 D_MOST = 300.0
 INDUCTORS = ("lch", "lb", "lm", "lf")
 
-# integer and float ranges; floats searched on a log scale
+# ranges; resistors and capacitors on a log scale, ic1_ma in 0.1 mA steps
 INTEGERS = {"q1_nx": (9, 10), "q2_nx": (8, 10)}
 FLOATS = {"ic1_ma": (10.5, 12.5), "r_f": (20.0, 32.0), "r_m": (68.0, 100.0), "c_m_ff": (170.0, 245.0),
           "c_f_ff": (550.0, 800.0)}
@@ -28,7 +27,7 @@ LEAST_RESONANCE_HZ = 20e9
 TURNS = {"lch": (2, 3), "lb": (2, 3), "lm": (1, 2), "lf": (2, 3)}
 WIDTHS = (4.0, 6.0, 8.0)
 
-# the hand sizing's values that the rules hold (Equalizer document, Bias and Elements)
+# bias values of the hand sizing at 145 uA of mirror current, scaled by the rules
 HAND_MIRROR_UA = 145.0
 HAND_R_CAS = 2.70e3
 HAND_R_REF = 10.3e3

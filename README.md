@@ -58,6 +58,7 @@ The equalizer's sizes come from an Optuna study, described with its results in t
 | `heslopecells/sizing/objective.py` | the normalised margins and the score |
 | `heslopecells/sizing/study.py` | the seeded TPE study, the judging of its best trials at every corner and the write-back |
 | `heslopecells/sizing/plot.py` | the convergence plot, `doc/sizing.png` |
+| `heslopecells/sizing/bench.py` | `make bench-sizing`: the same trials with one model load a corner and with the models loaded for every analysis, side by side |
 
 `make sizing` runs the study (about an hour on 8 cores), writes the accepted point into `cells/equalizer.spice` and redraws `doc/sizing.png`, which is committed with its generator. `make sizing-plot` redraws the plot from the last run's `build/sizing/trials.jsonl`. The unit tests run a short form, three trials at two corners, twice with the same seed.
 
