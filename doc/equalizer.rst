@@ -197,7 +197,7 @@ Slope trim
 
 The varactor bank sets the slope. Its twelve units are sg13_lv pmos devices in inversion, with drain and source on X, gate on Q2's base and n-well on VCC, so their gate sits V_CB2 below their channel. As V_CB2 falls the inversion layer thins, the bank's capacitance at X falls from about 39 fF to 28 fF a unit, L_M's resonance moves up and the slope rises. V_B2 alone, through Q2's own junction, moves the slope by under 0.01 dB/GHz (design review R3). Every MOS device on an RF node carries rfmode = 1, because the kit's default model hides the gate and well resistance (design review T1).
 
-The trim code sets Q2's emitter voltage. An OTA drives Q2's base and holds the tap of the divider R_S1, R_S2 on Q2's emitter at the 0.899 V reference of R_RA and R_RB. The DAC pulls its current from the same tap, so Q2's emitter sits at 0.940 V + R_S1 I_DAC. Q2's collector is at VCC through L_M, so V_CE2 is VCC less that, set by resistor ratios and the DAC current alone and not by any V_BE. The loop senses Q2 itself, so V_B2 is the emitter voltage plus Q2's V_BE at its own current density, and Q2's base current comes from the OTA's output rather than through a resistor of the DAC (design review T2 and T3). The architecture's separate replica of Q2 at the same current density would draw 1.16 mA, more than the 1 mA that the plan allows the DAC and its loop.
+The trim code sets Q2's emitter voltage. An OTA drives Q2's base and holds the tap of the divider R_S1, R_S2 on Q2's emitter at the 0.899 V reference of R_RA and R_RB. The DAC pulls its current from the same tap, so Q2's emitter sits at 0.940 V + R_S1 I_DAC. Q2's collector is at VCC through L_M, so V_CE2 is VCC less that, set by resistor ratios and the DAC current alone and not by any V_BE. The loop senses Q2 itself, so V_B2 is the emitter voltage plus Q2's V_BE at its own current density, and Q2's base current comes from the OTA's output rather than through a resistor of the DAC (design review T2 and T3). A separate replica of Q2 at the same current density, as heslopecells architecture (Slope trim) places it, would draw 1.16 mA, more than the 1 mA budget of the DAC and its loop (heslopecells architecture, Operating point).
 
 The DAC is the signed-off nmos mirror 2:1:2:4:8 with units of w 4, l 2 µm, cascoded. The chain R_DR, R_DG, R_DC from VCC feeds its input with about 22 µA, so a unit carries about 11 µA, and gives the cascode gate (dvb) and the isolator's gate (dvg). Each output runs through a bit switch, gated by its TRIM bit, to node dq, and the isolator carries the sum to the tap. The isolator holds dq under 0.9 V, so no open switch sees more than 1.32 V between drain and gate. The OTA is an nmos pair with a pmos mirror load and a tail of twenty DAC units. The drain resistors R_DL and R_DD keep the pair's drain to source voltage under the sg13_lv rating, and C_B2 is the loop's dominant pole. After a code step from 7 to 8 at tt, Q2's V_CE rises by 7.5 mV during the bit change and is within 3 mV of its final value 40 ns later (test_code_step_from_7_to_8_settles).
 

@@ -98,9 +98,9 @@ def test_the_netlist_point_gives_back_its_sizes():
     text = space.NETLIST.read_text()
     point = space.point_of(text)
     assert not space.inside(point)
-    written = {name: space.si(word) for name, word in space.read_values(space.rewrite(text, space.values(point))).items()}
-    for name, word in space.read_values(text).items():
-        assert written[name] == pytest.approx(space.si(word), rel=0.005, abs=0.011e-6), name
+    written = space.netlist_values(space.rewrite(text, space.values(point)))
+    for name, value in space.netlist_values(text).items():
+        assert written[name] == pytest.approx(value, rel=0.005, abs=0.011e-6), name
 
 
 def test_rewrite_refuses_an_unknown_parameter():

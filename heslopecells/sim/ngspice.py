@@ -6,15 +6,16 @@ from pathlib import Path
 from .. import kit
 from .figures import FigureError, failures
 
-FILES = {"MOSlv": "mos", "MOShv": "mos", "RES": "res", "CAP": "cap", "HBT": "hbt"}
+FILES = {"MOSlv": "mos", "MOShv": "mos", "RES": "res", "CAP": "cap", "HBT": "hbt", "DIO": "dio"}
 
 
 def models(parts, process="tt", res="typ", cap="typ", hbt="typ", mismatch=False):
-    """.lib lines for some of the kit's model groups (RES, HBT, MOSlv ...) at one corner."""
+    """.lib lines for some of the kit's model groups (RES, HBT, MOSlv ...) at one corner. The diodes follow the
+    MOS corner and have no mismatch section."""
     folder = kit.root() / "libs.tech" / "ngspice" / "models"
-    chosen = {"mos": process, "res": res, "cap": cap, "hbt": hbt}
-    end = "_mismatch" if mismatch else ""
-    return [f".lib {folder}/corner{part}.lib {FILES[part]}_{chosen[FILES[part]]}{end}" for part in parts]
+    chosen = {"mos": process, "res": res, "cap": cap, "hbt": hbt, "dio": process}
+    end = {group: "_mismatch" if mismatch and group != "dio" else "" for group in chosen}
+    return [f".lib {folder}/corner{part}.lib {FILES[part]}_{chosen[FILES[part]]}{end[FILES[part]]}" for part in parts]
 
 
 def body(deck):

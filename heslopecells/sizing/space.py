@@ -5,9 +5,13 @@ import math
 import re
 from pathlib import Path
 
+from scipy import optimize
+
+from .. import drawable
 from ..models import inductor as inductor_model
 from ..primitives import cmim_array, rppd_array
 from ..primitives import inductor as inductor_primitive
+from ..sim.soa import cards
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "cells" / "equalizer.spice"
@@ -159,13 +163,11 @@ def _grid(value, step=0.01):
 
 
 def rppd_length(ohm, w, m=1):
-    """Segment length (um, on the 0.01 um grid) of m parallel rppd segments of width w that give ohm."""
-    rules = rppd_array.kit.rules()
-    sheet = float(rules["rppdG2_rspec"])
-    width_delta = float(rules["rppdG2_lwd"].rstrip("u"))
-    head = float(rules["rppd_rzspec"]) * 1e6
-    length = _grid((ohm * m - 2 * head / w) * (w + width_delta) / sheet)
-    least = float(rules["rppd_minL"].rstrip("u"))
+    """Segment length (um, on the 0.01 um grid) of m parallel rppd segments of width w that give ohm, by the rppd
+    primitive's own segment value, which is linear in length."""
+    least = float(rppd_array.kit.rules()["rppd_minL"].rstrip("u"))
+    head = rppd_array.segment_ohm(w, 0.0)
+    length = _grid((ohm * m - head) / (rppd_array.segment_ohm(w, 1.0) - head))
     if length < least:
         raise SpaceError(f"{ohm:.1f} ohm as {m} rppd of w {w:g} um needs l {length:g} um, under the kit's {least:g} um")
     return length
@@ -178,15 +180,13 @@ def parallel_count(ohm, w, least=2):
 
 
 def cmim_side(farad, m=2):
-    """Side (um, 0.01 um grid) of m square cmim units that give farad."""
-    unit = farad * 1e15 / m
-    area = cmim_array._value("cmim_caspec") * 1e3
-    perimeter = cmim_array._value("cmim_cpspec") * 1e9
-    side = _grid((-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * unit)) / (2 * area))
+    """Side (um, 0.01 um grid) of m square cmim units that give farad, by the cmim primitive's own unit value."""
     least = cmim_array._value("cmim_minLW") * 1e6
-    if side < least:
-        raise SpaceError(f"{farad * 1e15:.1f} fF as {m} cmim units needs a side of {side:g} um, under {least:g} um")
-    return side
+    target = farad * 1e15
+    if m * cmim_array.unit_ff(least, least) > target:
+        raise SpaceError(f"{target:.1f} fF as {m} cmim units needs a side under the kit's {least:g} um")
+    side = optimize.brentq(lambda each: m * cmim_array.unit_ff(each, each) - target, least, 1e3)
+    return _grid(side)
 
 
 # the rules
@@ -252,28 +252,18 @@ def rewrite(text, found):
     return "\n".join(lines) + "\n"
 
 
-def read_values(text):
-    """Every .param name=value of a netlist, as written."""
-    found = {}
-    for line in text.splitlines():
-        if PARAM_LINE.match(line):
-            found |= {name.lower(): word for name, word in ASSIGNMENT.findall(line)}
-    return found
-
-
-def si(word):
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", word.strip().lower())
-    if not match:
-        raise SpaceError(f"{word!r} is no plain number")
-    return float(match[1]) * scales.get(match[2] or "", 1.0)
+def netlist_values(text):
+    """Every .param of a netlist as a number in SI units, by name in lower case."""
+    try:
+        return drawable.parameters(cards(text))
+    except drawable.NetlistError as error:
+        raise SpaceError(str(error)) from None
 
 
 def point_of(text):
     """The search point of a netlist's .param lines, the inverse of values() up to rounding."""
-    written = read_values(text)
+    number = netlist_values(text)
     try:
-        number = {name: si(word) for name, word in written.items()}
         point = {"q1_nx": int(number["q1_nx"]), "q2_nx": int(number["q2_nx"]), "ic1_ma": number["ic1_design"] * 1e3}
         for name in INDUCTORS:
             w, d = round(number[f"{name}_w"] * 1e6, 3), round(number[f"{name}_d"] * 1e6, 3)

@@ -9,17 +9,15 @@ from .. import kit
 from ..models import inductor as inductor_model
 from ..sim import ngspice, noise, soa, sparameters, trim, twoport
 from ..sim.figures import FigureError, figure
-from . import space
+from . import objective, space
 
-ROOT = space.ROOT
-LIMITS = ROOT / "signoff" / "equalizer.limits.toml"
-BENCH = ROOT / "benches" / "trial.sp"
+LIMITS = objective.LIMITS
+BENCH = space.ROOT / "benches" / "trial.sp"
 CELL = "equalizer"
 CODES = 16
 ROW_CODE = 8
 PORT_OHM = 50.0
-MODEL_PARTS = (("MOSlv", "mos", "process"), ("MOShv", "mos", "process"), ("RES", "res", "res"),
-               ("CAP", "cap", "cap"), ("HBT", "hbt", "hbt"), ("DIO", "dio", "process"))
+MODEL_PARTS = ("MOSlv", "MOShv", "RES", "CAP", "HBT", "DIO")
 SPLITS = ("typ", "wcs", "bcs")
 MINUTES = 5
 PROBES = "* soa probes"
@@ -43,25 +41,20 @@ def corners(path=LIMITS):
 
 def row_level(path=LIMITS):
     """The p1db row's input level in dBm, at which the trial's transient runs."""
-    try:
-        rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
-        return float(rows["p1db"]["min"])
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise FigureError(f"{path}: no p1db row with a min ({error})") from None
+    _, stretch = objective.rows(path)
+    if "p1db" not in stretch or stretch["p1db"][1] != "min":
+        raise FigureError(f"{path}: no p1db row with a min")
+    return stretch["p1db"][2]
 
 
 def header(corner, level):
     """Model, temperature and supply lines of a corner, as signoff writes them, and the transient's level."""
+    if odd := [key for key in ("res", "cap", "hbt") if corner[key] not in SPLITS]:
+        raise FigureError(f"{', '.join(odd)} corner is none of {', '.join(SPLITS)}")
+    lines = ngspice.models(MODEL_PARTS, corner["process"], corner["res"], corner["cap"], corner["hbt"])
     folder = kit.root() / "libs.tech" / "ngspice" / "models"
-    lines = []
-    for part, prefix, key in MODEL_PARTS:
-        name = corner[key]
-        if key != "process" and name not in SPLITS:
-            raise FigureError(f"{key} corner {name!r} is none of {', '.join(SPLITS)}")
-        lines.append(f".lib {folder}/corner{part}.lib {prefix}_{name}")
-    lines += [f".include {folder}/sg13g2_bondpad.lib", f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}",
-              f".param prow={level:g}"]
-    return lines
+    return lines + [f".include {folder}/sg13g2_bondpad.lib", f".temp {corner['temp']:g}",
+                    f".param vdd={corner['vdd']:g}", f".param prow={level:g}"]
 
 
 
@@ -93,14 +86,14 @@ def write_cell(point_values, folder, source=space.NETLIST):
 
 def inductor_sets(text):
     """The inductor sets (w, s, d, nr_r) that a netlist's .param lines give, L_E's among them."""
-    written = space.read_values(text)
+    written = space.netlist_values(text)
     found = set()
     for name in (*space.INDUCTORS, "le"):
         try:
-            w, s, d = (round(space.si(written[f"{name}_{key}"]) * 1e6, 3) for key in ("w", "s", "d"))
-            found.add((w, s, d, int(space.si(written[f"{name}_n"]))))
-        except (KeyError, space.SpaceError):
-            raise FigureError(f"the netlist gives no plain {name}_w, {name}_s, {name}_d and {name}_n") from None
+            w, s, d = (round(written[f"{name}_{key}"] * 1e6, 3) for key in ("w", "s", "d"))
+            found.add((w, s, d, int(written[f"{name}_n"])))
+        except KeyError:
+            raise FigureError(f"the netlist gives no {name}_w, {name}_s, {name}_d and {name}_n") from None
     return sorted(found)
 
 
