@@ -271,7 +271,105 @@ The three-turn set resonates at 34.0 GHz, below the 40 GHz to which the equalize
 
 Against Mohan's modified Wheeler and current-sheet forms for an octagon ("Simple Accurate Expressions for Planar Spiral Inductances", Sections II and III), which leave out the leads and underpass, the Greenhouse sum comes out 1.6 and 5.1 % lower for the one-turn set, 6.1 and 5.6 % for w 6 with two turns, 5.2 and 4.7 % for w 8 with two turns, 8.1 and 7.5 % for three turns, 0.1 and 7.5 % for d 123 and d 124 with one turn, and 5.7 and 6.7 %, 5.6 and 6.7 %, 5.4 and 6.7 % and 5.2 and 6.8 % for d 130, 132, 140 and 145 with two turns (``tests/test_inductor_model.py``). For d 40 with one turn, whose 34 um leads carry a fifth of its L, the sum comes out 4.9 and 5.2 % higher. Concentric rings of the same turns without leads come out 5 to 11 % below Mohan's forms too, so the gap is the formulas' own and not the leads'.
 
-The model leaves out current crowding and the proximity effect between turns, which raise R at 10 GHz above the skin figure in the multi-turn sets, so their Q is optimistic. It leaves out eddy currents in the substrate and in the closed substrate ring (90 to 115 ohm of Metal1 around the winding), the ring's distance (the substrate R is that of a half space and so an upper estimate), the more conductive epi layer, the change of L with frequency and the dielectric loss of the oxide. It has not been compared with a field solver or a measurement.
+The model leaves out current crowding and the proximity effect between turns, which raise R at 10 GHz above the skin figure in the multi-turn sets, so their Q is optimistic. It leaves out eddy currents in the substrate and in the closed substrate ring (90 to 115 ohm of Metal1 around the winding), the ring's distance (the substrate R is that of a half space), the more conductive epi layer, the change of L with frequency and the dielectric loss of the oxide. Its oxide and substrate branches are compared below with a hand sum and an axisymmetric field solve. It has not been compared with a full-wave field solver or a measurement.
+
+Oxide and substrate loss
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Q floors of the two-turn sets of d 132, 140 and 145 um were written from the hand figure with 20 % allowed for L, the lengths and the substrate loss, and the model misses all three at 85 C. Two estimates that share nothing with the model's oxide and substrate branches tell which of the two is wrong. ``python -m heslopecells.analysis.inductor_loss`` prints both, each as the shunt at LA with LB grounded, set beside the model's own branch on the model's series branch and turn capacitance at 85 C.
+
+- The hand sum gives each segment of the drawn path its capacitance to the substrate from the kit's Magic layer-pair values of the nominal variant (TopMetal2 3.233 aF/um2 and 31.175 aF/um, TopMetal1 5.649 aF/um2 and 37.383 aF/um). The edge term is counted on every side wall that no track of the same layer faces across a gap narrower than the tracks. With LB grounded the voltage falls along the path from LA, so each segment is weighted by the mean square of its voltage, and LA sees 0.332 of the whole capacitance of these sets, where the pi-model puts one half. The substrate behind it is the model's disk of the outer diameter on a half space at the bulk conductivity below.
+- The field solve takes each turn as an annulus of its drawn width in TopMetal2, at the radius of the circle with the perimeter of the turn's centre line, over the ITF dielectrics and the silicon of the kit's openEMS example (IHP SG13G2 openEMS example SG13_Octagon_L2n0, stack definition): 3.75 um of epi at 5 S/m over 280 um at 2 S/m, relative permittivity 11.9, with the backside floating. The primitive's substrate ring is the only ground, placed at its nearest distance from the centre. div((sigma + j omega epsilon) grad phi) = 0 is solved on an axisymmetric finite-volume mesh, and the turns' admittance matrix is weighted by the mean product of their voltages at each azimuth. The direct coupling between the turns, which the model keeps in C_p, is taken out, and the leads, which the solve does not hold, are added in proportion to their weighted capacitance. The kit gives the silicon's conductivity at one temperature, so the solve is also run with it divided by 1.5, about the fall of the hole mobility of lightly doped silicon from 27 to 85 C.
+
+The table is the output at commit RUN_A. Q is at 10 GHz and 85 C with LB grounded, and its share is the part of Q that the shunt takes. The model's own row reproduces the sign-off bench's figures to four digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Shunt at LA
+     - G (uS)
+     - B (uS)
+     - Share of Q (%)
+     - Q
+   * - d 140
+     - pi-model
+     - 152.4
+     - 768.0
+     - 20.1
+     - 11.15
+   * -
+     - hand sum
+     - 88.9
+     - 479.3
+     - 12.7
+     - 12.18
+   * -
+     - field solve
+     - 110.7
+     - 783.9
+     - 16.9
+     - 11.60
+   * -
+     - field solve, silicon resistivity x 1.5
+     - 76.5
+     - 770.3
+     - 13.8
+     - 12.03
+   * - d 132
+     - pi-model
+     - 145.6
+     - 732.6
+     - 17.9
+     - 11.20
+   * -
+     - hand sum
+     - 84.9
+     - 457.1
+     - 11.3
+     - 12.10
+   * -
+     - field solve
+     - 104.0
+     - 744.1
+     - 14.8
+     - 11.62
+   * -
+     - field solve, silicon resistivity x 1.5
+     - 71.9
+     - 731.3
+     - 12.1
+     - 11.99
+   * - d 145
+     - pi-model
+     - 156.7
+     - 790.2
+     - 21.6
+     - 11.09
+   * -
+     - hand sum
+     - 91.4
+     - 493.2
+     - 13.7
+     - 12.20
+   * -
+     - field solve
+     - 112.5
+     - 798.9
+     - 17.9
+     - 11.61
+   * -
+     - field solve, silicon resistivity x 1.5
+     - 77.7
+     - 785.1
+     - 14.7
+     - 12.07
+
+The model is the one at fault. Its pi form puts half of C_ox at LA, where the winding with LB grounded shows a third, and its C_ox of 74.0 fF (d 140) lies 20 % over the 61.5 fF that Magic's values give (the field solve finds 57.1 fF for the two turns alone against Magic's 53.1 fF). Its substrate resistance also has no temperature coefficient, while above the silicon's relaxation frequency (3 GHz at 2 S/m) a higher resistivity lowers the loss. Its branch therefore takes 18 to 22 % of Q at 85 C, where the hand sum takes 11 to 14 % and the field solve 15 to 18 %. The hand sum's conductance is 20 % under the field solve's and its susceptance 40 % under, because the disk formula puts more substrate impedance in series with the oxide than the solve finds, so the field solve is the closer of the two.
+
+Against the hand figures at 85 C (Q 14.44, 14.02 and 14.69 for d 140, 132 and 145, from each row's Q over 1.205), the field solve's Q is 19.7, 17.1 and 21.0 % lower, L, R and C_p of the model included. So the 20 % allowance holds for d 132 and d 140, the d 140 set landing on its floor (11.60), and falls 1 % short for d 145 by the field solve at the kit's room-temperature resistivity. With the resistivity 1.5 times as large, every set clears its floor (12.03, 11.99 and 12.07). A 25 % allowance is not needed for any of them. The rows are judged on the model, so they stay unmet until its oxide branches follow the voltage along the winding. The equalizer was sized on the model as it stands (Equalizer, Elements).
+
+The field solve gives 1.08 times the plate term for a 300 um disk at TopMetal2's height over conducting silicon, the fringe of its edge, and the spreading resistance of a 20 um contact on the silicon within 6 % of rho/(2D) less the ring's share, from a coarse mesh to the default one. A ladder of 400 sections shows 0.335 of its capacitance at one end with the other grounded (``tests/test_inductor_loss.py``). Halving every step of the mesh once more (mesh 0.25, a run at commit RUN_A) lowers the d 140 shunt's conductance by 1.0 % and its susceptance by 1.9 %. Both estimates leave out what the model leaves out besides: current crowding in the turns, the loss in the closed ring and the dielectric loss of the oxide. The field solve treats the octagon as a circle and the square ring as a circle at its nearest distance, which overstates the ring's pull on the field at the corners, and a grounded backside would lower its conductance by 10 to 20 %. The eddy currents that the winding's field drives in the silicon, sigma omega^2 |A|^2 integrated over the silicon with the turns as circular filaments, add 5.5 to 7.1 mohm in series, about 0.1 % of Q.
 
 Layout check
 ------------
@@ -291,7 +389,7 @@ A missing or unreadable GDS, a file without exactly one top cell, or a cell with
 Sign-off
 --------
 
-``signoff/primitives.toml`` signs off two or more sizes of each primitive with drc, lvs, pex, a bench of its own and the faults below, at the typical corner and the all-wcs and all-bcs extremes at -40 C and 85 C, on the extracted netlists. Each row's limit was set from the hand calculation in its ``about`` before the bench first ran, with the exceptions below. The cmim deck was run by hand at three corners while it was being debugged, before its rows were committed, and the 3 x 3 array's extracted wiring (4.6 fF) was seen before its wiring allowance was written. The three-turn inductor's self-resonance row was written at 40 GHz from the hand figure and lowered to 33 GHz after the model's own figure (34.0 GHz) was seen, and says so. The inductor's model figures (``--print``) were seen before the bench first ran, after its L and Q rows were written. The same holds for the four sets of d 40, 124, 130 and 140 um. Their two-turn sets' self-resonance rows were written at 40 GHz from the hand figures and lowered to the model's figures less 1 GHz (34.3 and 31.8 GHz) after those were seen. The d 140 set's Q row was written with a floor of 11.6 from the hand figure and lowered to 10.6 after its bench gave 11.15 at 85 C. Each of those rows says so. The three sets of d 123, 132 and 145 um came from the sizing study. Their model figures (``--print``) were seen before any of their rows was written, and each row says so. Their L and Q rows were written from the hand figures alone, and their two-turn sets' self-resonance rows at the model's figures less 1 GHz (33.8 and 30.7 GHz). The Q rows of the d 132 and d 145 sets were written with floors of 11.2 and 11.8 and lowered to 10.6 and 10.5 after the bench of commit 595c73b gave 11.197 and 11.094 at ss_www_85, as for the d 140 set. The figures below are from the sign-off run of commit 595c73b (SIGNOFF FAIL, 21 cells, 52 rows, 6 faults), in which the Q rows of the d 132 and d 145 sets failed at ss_www_85 and every other check and row passed. With those two floors lowered, the run of commit 966e38a ends in SIGNOFF PASS (21 cells, 52 rows, 6 faults). Its figures for the rows of the eight sets signed off before equal those of the run of cc2f15f to the digits shown, as do its figures for the rows of the other primitives. The run of cc2f15f (SIGNOFF PASS, 18 cells, 43 rows, 6 faults) equals the run of 4b96538 for the first four inductor sets and the run of 2d706cc for the other primitives. A mismatch row gives the mean and the mean less and plus three sigma of 40 samples.
+``signoff/primitives.toml`` signs off two or more sizes of each primitive with drc, lvs, pex, a bench of its own and the faults below, at the typical corner and the all-wcs and all-bcs extremes at -40 C and 85 C, on the extracted netlists. Each row's limit was set from the hand calculation in its ``about`` before the bench first ran, with the exceptions below. The cmim deck was run by hand at three corners while it was being debugged, before its rows were committed, and the 3 x 3 array's extracted wiring (4.6 fF) was seen before its wiring allowance was written. The three-turn inductor's self-resonance row was written at 40 GHz from the hand figure and lowered to 33 GHz after the model's own figure (34.0 GHz) was seen, and says so. The inductor's model figures (``--print``) were seen before the bench first ran, after its L and Q rows were written. The same holds for the four sets of d 40, 124, 130 and 140 um. Their two-turn sets' self-resonance rows were written at 40 GHz from the hand figures and lowered to the model's figures less 1 GHz (34.3 and 31.8 GHz) after those were seen. The d 140 set's Q row was written with a floor of 11.6 from the hand figure, lowered to 10.6 after its bench gave 11.15 at 85 C, and restored to 11.6, because a limit is not moved to meet a bench. The other rows that were changed say so. The three sets of d 123, 132 and 145 um came from the sizing study. Their model figures (``--print``) were seen before any of their rows was written, and each row says so. Their L and Q rows were written from the hand figures alone, and their two-turn sets' self-resonance rows at the model's figures less 1 GHz (33.8 and 30.7 GHz). The Q rows of the d 132 and d 145 sets were written with floors of 11.2 and 11.8, lowered to 10.6 and 10.5 after the bench of commit 595c73b gave 11.197 and 11.094 at ss_www_85, and restored to 11.2 and 11.8. The figures below are from the sign-off run of commit 595c73b (SIGNOFF FAIL, 21 cells, 52 rows, 6 faults), in which the Q rows of the d 132 and d 145 sets failed at ss_www_85 and every other check and row passed. The run of commit RUN_A, with the three floors restored, gives the same figures and ends in SIGNOFF OPEN (21 cells, 52 rows, 6 faults), its only failures the Q rows of the d 132, d 140 and d 145 sets, which stand in ``signoff/pending``. The run of commit 966e38a, with the floors lowered, equals it to the digits shown, and its figures for the rows of the eight sets signed off before equal those of the run of cc2f15f, as do its figures for the rows of the other primitives. The run of cc2f15f (SIGNOFF PASS, 18 cells, 43 rows, 6 faults) equals the run of 4b96538 for the first four inductor sets and the run of 2d706cc for the other primitives. A mismatch row gives the mean and the mean less and plus three sigma of 40 samples.
 
 .. list-table::
    :header-rows: 1
@@ -502,7 +600,7 @@ Sign-off
      - 1.370 (ss_www_m40)
      - 1.374 (ss_www_85)
    * - inductor_w6_s2p1_d140_n2 Q at 10 GHz
-     - 10.6 to 27.4
+     - 11.6 to 27.4 (unmet)
      - 12.51
      - 11.15 (ss_www_85)
      - 14.61 (ss_www_m40)
@@ -532,7 +630,7 @@ Sign-off
      - 1.263 (ss_www_m40)
      - 1.268 (ss_www_85)
    * - inductor_w6_s2p1_d132_n2 Q at 10 GHz
-     - 10.6 to 26.6 (floor lowered after the bench, from 11.2)
+     - 11.2 to 26.6 (unmet)
      - 12.59
      - 11.197 (ss_www_85)
      - 14.77 (ss_www_m40)
@@ -547,7 +645,7 @@ Sign-off
      - 1.439 (ss_www_m40)
      - 1.444 (ss_www_85)
    * - inductor_w6_s2p1_d145_n2 Q at 10 GHz
-     - 10.5 to 27.8 (floor lowered after the bench, from 11.8)
+     - 11.8 to 27.8 (unmet)
      - 12.43
      - 11.09 (ss_www_85)
      - 14.48 (ss_www_m40)
@@ -561,7 +659,7 @@ Every mirror row lies within its hand figure and allowance. The systematic error
 
 The cmim figures differ from the hand calculation by the extracted wiring alone, +1.74 % on the 3 x 3 array and +1.58 % on each half of the split, within the 3.7 % and 3.0 % that the kit's Magic coefficients bound it by. The kit scales only the area term at the corners (1.1 at wcs, 0.9 at bcs). The checkerboard gives both halves of the split the same wiring to within 0.005 %.
 
-The inductors' L at 10 GHz lies from 6.3 % under the current-sheet figure (d 123 and d 124, one turn) to 5.3 % over it (d 40, one turn, whose leads carry a fifth of its L), within the hand rows. Their Q at tt runs from 5 % over the hand figure (d 40, whose L is over the formula's) to 30 % under it (d 145, two turns), although the model's R at 10 GHz lies within 4 % of the hand R. The difference is the loss in the oxide and substrate branches, whose capacitance the hand figure took as the plate term alone, and which grows with the winding's outline against its L. The three-turn set's Q at 85 C (8.35) is 2 % over its row's floor, and the d 130 set's (11.201) is on its floor of 11.2. The d 140 set's (11.15) lay under its hand floor of 11.6. There the oxide and substrate branches take 22 % of Q (16.0 without them against 12.5 at tt), and its row was lowered to 10.6. The d 132 and d 145 sets' Q at 85 C (11.197 and 11.09) lie under their hand floors of 11.2 and 11.8, where the same branches take 19 and 23 % of Q (15.6 and 16.2 without them against 12.6 and 12.4 at tt). Both floors were lowered after that bench to its figure less 5 %, as the d 140 set's was, so these rows record the model's loss and do not check it.
+The inductors' L at 10 GHz lies from 6.3 % under the current-sheet figure (d 123 and d 124, one turn) to 5.3 % over it (d 40, one turn, whose leads carry a fifth of its L), within the hand rows. Their Q at tt runs from 5 % over the hand figure (d 40, whose L is over the formula's) to 30 % under it (d 145, two turns), although the model's R at 10 GHz lies within 4 % of the hand R. The difference is the loss in the oxide and substrate branches, whose capacitance the hand figure took as the plate term alone, and which grows with the winding's outline against its L. The three-turn set's Q at 85 C (8.35) is 2 % over its row's floor, and the d 130 set's (11.201) is on its floor of 11.2. The d 140, d 132 and d 145 sets' Q at 85 C (11.15, 11.197 and 11.09) lie under their hand floors of 11.6, 11.2 and 11.8, where the same branches take 22, 19 and 23 % of Q at tt (16.0, 15.6 and 16.2 without them against 12.5, 12.6 and 12.4). Each of the three floors was lowered after its bench to the bench's figure less 5 % and has been restored as first written. The three rows are unmet and stand in ``signoff/pending``. The model's branches, not the hand allowance, are found at fault (Inductor, Oxide and substrate loss).
 
 The simulated rppd body is 0.59 % below the kit's own figure at tt because the kit's rppd subcircuit widens the segment by 0.006 um and the r3_cmc model widens it again by its own xw of 0.006 um. The kit's npn13G2 mismatch scales the area of every device by agauss(1, 0.1) whatever its Nx, so a larger Nx does not match better in simulation.
 

@@ -47,6 +47,8 @@ The output network study derives the equations of filter (d), compares the four 
 
 `make study` reruns the study. It rewrites `doc/filters.png`, `doc/starting_point.png` and the two starting points in `cells/` (`equalizer_start.param` in the paper form, `equalizer_start_notch.param` in the notch form), which are committed with their generator.
 
+`python -m heslopecells.analysis.inductor_loss` estimates the oxide and substrate loss of the two-turn inductor sets with one end grounded, by a hand sum over the drawn path and an axisymmetric field solve of the winding over the silicon, beside the model's own branch. Its figures and findings are in the Primitives document (Inductor, Oxide and substrate loss).
+
 ## Sizing study
 
 The equalizer's sizes come from an Optuna study, described with its results in the Sizing study document.
