@@ -35,7 +35,7 @@ Elements
 
 Inductor figures are the model's at 10 GHz and 27 °C (`python -m heslopecells.models.inductor --print`), resistor and capacitor values are the primitives' typical design values (`rppd_array.segment_ohm`, `cmim_array.unit_ff`).
 
-The sizing and every bench take the inductors' Q from the model. For the three two-turn sets that is 12.5 at 27 °C and 11.15 at 85 °C for L_CH (d 140 um), 12.4 and 11.09 for L_B (d 145 um), and 12.6 and 11.20 for L_F (d 132 um), at 10 GHz with one end grounded. The Q rows of these three sets in the primitives sign-off, with floors of 11.6, 11.8 and 11.2, are unmet in the run of commit RUN_A and stand in `signoff/pending`. A hand sum and a field solve find the model's oxide and substrate loss too high, and put the three sets' Q at 85 °C at 11.60 to 12.20 (Primitives, Inductor).
+The sizing and every bench take the inductors' Q from the model. For the three two-turn sets that is 12.5 at 27 °C and 11.15 at 85 °C for L_CH (d 140 um), 12.4 and 11.09 for L_B (d 145 um), and 12.6 and 11.20 for L_F (d 132 um), at 10 GHz with one end grounded. The Q rows of these three sets in the primitives sign-off, with floors of 11.6, 11.8 and 11.2, are unmet in the run of commit 59347b0 and stand in `signoff/pending`. A hand sum and a field solve find the model's oxide and substrate loss too high, and put the three sets' Q at 85 °C at 11.60 to 12.20 (Primitives, Inductor).
 
 .. list-table::
    :header-rows: 1

@@ -281,7 +281,7 @@ The Q floors of the two-turn sets of d 132, 140 and 145 um were written from the
 - The hand sum gives each segment of the drawn path its capacitance to the substrate from the kit's Magic layer-pair values of the nominal variant (TopMetal2 3.233 aF/um2 and 31.175 aF/um, TopMetal1 5.649 aF/um2 and 37.383 aF/um). The edge term is counted on every side wall that no track of the same layer faces across a gap narrower than the tracks. With LB grounded the voltage falls along the path from LA, so each segment is weighted by the mean square of its voltage, and LA sees 0.332 of the whole capacitance of these sets, where the pi-model puts one half. The substrate behind it is the model's disk of the outer diameter on a half space at the bulk conductivity below.
 - The field solve takes each turn as an annulus of its drawn width in TopMetal2, at the radius of the circle with the perimeter of the turn's centre line, over the ITF dielectrics and the silicon of the kit's openEMS example (IHP SG13G2 openEMS example SG13_Octagon_L2n0, stack definition): 3.75 um of epi at 5 S/m over 280 um at 2 S/m, relative permittivity 11.9, with the backside floating. The primitive's substrate ring is the only ground, placed at its nearest distance from the centre. div((sigma + j omega epsilon) grad phi) = 0 is solved on an axisymmetric finite-volume mesh, and the turns' admittance matrix is weighted by the mean product of their voltages at each azimuth. The direct coupling between the turns, which the model keeps in C_p, is taken out, and the leads, which the solve does not hold, are added in proportion to their weighted capacitance. The kit gives the silicon's conductivity at one temperature, so the solve is also run with it divided by 1.5, about the fall of the hole mobility of lightly doped silicon from 27 to 85 C.
 
-The table is the output at commit RUN_A. Q is at 10 GHz and 85 C with LB grounded, and its share is the part of Q that the shunt takes. The model's own row reproduces the sign-off bench's figures to four digits.
+The table is the output at commit 59347b0. Q is at 10 GHz and 85 C with LB grounded, and its share is the part of Q that the shunt takes. The model's own row reproduces the sign-off bench's figures to four digits.
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +369,7 @@ The model is the one at fault. Its pi form puts half of C_ox at LA, where the wi
 
 Against the hand figures at 85 C (Q 14.44, 14.02 and 14.69 for d 140, 132 and 145, from each row's Q over 1.205), the field solve's Q is 19.7, 17.1 and 21.0 % lower, L, R and C_p of the model included. So the 20 % allowance holds for d 132 and d 140, the d 140 set landing on its floor (11.60), and falls 1 % short for d 145 by the field solve at the kit's room-temperature resistivity. With the resistivity 1.5 times as large, every set clears its floor (12.03, 11.99 and 12.07). A 25 % allowance is not needed for any of them. The rows are judged on the model, so they stay unmet until its oxide branches follow the voltage along the winding. The equalizer was sized on the model as it stands (Equalizer, Elements).
 
-The field solve gives 1.08 times the plate term for a 300 um disk at TopMetal2's height over conducting silicon, the fringe of its edge, and the spreading resistance of a 20 um contact on the silicon within 6 % of rho/(2D) less the ring's share, from a coarse mesh to the default one. A ladder of 400 sections shows 0.335 of its capacitance at one end with the other grounded (``tests/test_inductor_loss.py``). Halving every step of the mesh once more (mesh 0.25, a run at commit RUN_A) lowers the d 140 shunt's conductance by 1.0 % and its susceptance by 1.9 %. Both estimates leave out what the model leaves out besides: current crowding in the turns, the loss in the closed ring and the dielectric loss of the oxide. The field solve treats the octagon as a circle and the square ring as a circle at its nearest distance, which overstates the ring's pull on the field at the corners, and a grounded backside would lower its conductance by 10 to 20 %. The eddy currents that the winding's field drives in the silicon, sigma omega^2 |A|^2 integrated over the silicon with the turns as circular filaments, add 5.5 to 7.1 mohm in series, about 0.1 % of Q.
+The field solve gives 1.08 times the plate term for a 300 um disk at TopMetal2's height over conducting silicon, the fringe of its edge, and the spreading resistance of a 20 um contact on the silicon within 6 % of rho/(2D) less the ring's share, from a coarse mesh to the default one. A ladder of 400 sections shows 0.335 of its capacitance at one end with the other grounded (``tests/test_inductor_loss.py``). Halving every step of the mesh once more (mesh 0.25, a run at commit 59347b0) lowers the d 140 shunt's conductance by 1.0 % and its susceptance by 1.9 %. Both estimates leave out what the model leaves out besides: current crowding in the turns, the loss in the closed ring and the dielectric loss of the oxide. The field solve treats the octagon as a circle and the square ring as a circle at its nearest distance, which overstates the ring's pull on the field at the corners, and a grounded backside would lower its conductance by 10 to 20 %. The eddy currents that the winding's field drives in the silicon, sigma omega^2 |A|^2 integrated over the silicon with the turns as circular filaments, add 5.5 to 7.1 mohm in series, about 0.1 % of Q.
 
 Layout check
 ------------
@@ -389,7 +389,7 @@ A missing or unreadable GDS, a file without exactly one top cell, or a cell with
 Sign-off
 --------
 
-``signoff/primitives.toml`` signs off two or more sizes of each primitive with drc, lvs, pex, a bench of its own and the faults below, at the typical corner and the all-wcs and all-bcs extremes at -40 C and 85 C, on the extracted netlists. Each row's limit was set from the hand calculation in its ``about`` before the bench first ran, with the exceptions below. The cmim deck was run by hand at three corners while it was being debugged, before its rows were committed, and the 3 x 3 array's extracted wiring (4.6 fF) was seen before its wiring allowance was written. The three-turn inductor's self-resonance row was written at 40 GHz from the hand figure and lowered to 33 GHz after the model's own figure (34.0 GHz) was seen, and says so. The inductor's model figures (``--print``) were seen before the bench first ran, after its L and Q rows were written. The same holds for the four sets of d 40, 124, 130 and 140 um. Their two-turn sets' self-resonance rows were written at 40 GHz from the hand figures and lowered to the model's figures less 1 GHz (34.3 and 31.8 GHz) after those were seen. The d 140 set's Q row was written with a floor of 11.6 from the hand figure, lowered to 10.6 after its bench gave 11.15 at 85 C, and restored to 11.6, because a limit is not moved to meet a bench. The other rows that were changed say so. The three sets of d 123, 132 and 145 um came from the sizing study. Their model figures (``--print``) were seen before any of their rows was written, and each row says so. Their L and Q rows were written from the hand figures alone, and their two-turn sets' self-resonance rows at the model's figures less 1 GHz (33.8 and 30.7 GHz). The Q rows of the d 132 and d 145 sets were written with floors of 11.2 and 11.8, lowered to 10.6 and 10.5 after the bench of commit 595c73b gave 11.197 and 11.094 at ss_www_85, and restored to 11.2 and 11.8. The figures below are from the sign-off run of commit 595c73b (SIGNOFF FAIL, 21 cells, 52 rows, 6 faults), in which the Q rows of the d 132 and d 145 sets failed at ss_www_85 and every other check and row passed. The run of commit RUN_A, with the three floors restored, gives the same figures and ends in SIGNOFF OPEN (21 cells, 52 rows, 6 faults), its only failures the Q rows of the d 132, d 140 and d 145 sets, which stand in ``signoff/pending``. The run of commit 966e38a, with the floors lowered, equals it to the digits shown, and its figures for the rows of the eight sets signed off before equal those of the run of cc2f15f, as do its figures for the rows of the other primitives. The run of cc2f15f (SIGNOFF PASS, 18 cells, 43 rows, 6 faults) equals the run of 4b96538 for the first four inductor sets and the run of 2d706cc for the other primitives. A mismatch row gives the mean and the mean less and plus three sigma of 40 samples.
+``signoff/primitives.toml`` signs off two or more sizes of each primitive with drc, lvs, pex, a bench of its own and the faults below, at the typical corner and the all-wcs and all-bcs extremes at -40 C and 85 C, on the extracted netlists. Each row's limit was set from the hand calculation in its ``about`` before the bench first ran, with the exceptions below. The cmim deck was run by hand at three corners while it was being debugged, before its rows were committed, and the 3 x 3 array's extracted wiring (4.6 fF) was seen before its wiring allowance was written. The three-turn inductor's self-resonance row was written at 40 GHz from the hand figure and lowered to 33 GHz after the model's own figure (34.0 GHz) was seen, and says so. The inductor's model figures (``--print``) were seen before the bench first ran, after its L and Q rows were written. The same holds for the four sets of d 40, 124, 130 and 140 um. Their two-turn sets' self-resonance rows were written at 40 GHz from the hand figures and lowered to the model's figures less 1 GHz (34.3 and 31.8 GHz) after those were seen. The d 140 set's Q row was written with a floor of 11.6 from the hand figure, lowered to 10.6 after its bench gave 11.15 at 85 C, and restored to 11.6, because a limit is not moved to meet a bench. The other rows that were changed say so. The three sets of d 123, 132 and 145 um came from the sizing study. Their model figures (``--print``) were seen before any of their rows was written, and each row says so. Their L and Q rows were written from the hand figures alone, and their two-turn sets' self-resonance rows at the model's figures less 1 GHz (33.8 and 30.7 GHz). The Q rows of the d 132 and d 145 sets were written with floors of 11.2 and 11.8, lowered to 10.6 and 10.5 after the bench of commit 595c73b gave 11.197 and 11.094 at ss_www_85, and restored to 11.2 and 11.8. The figures below are from the sign-off run of commit 595c73b (SIGNOFF FAIL, 21 cells, 52 rows, 6 faults), in which the Q rows of the d 132 and d 145 sets failed at ss_www_85 and every other check and row passed. The run of commit 59347b0, with the three floors restored, gives every figure of the table to the digits shown, each row read against its report, and ends in SIGNOFF OPEN (21 cells, 52 rows, 6 faults), its only failures the Q rows of the d 132, d 140 and d 145 sets, which stand in ``signoff/pending``. The run of commit 966e38a, with the floors lowered, ended in SIGNOFF PASS, and its figures for the rows of the eight sets signed off before equal those of the run of cc2f15f, as do its figures for the rows of the other primitives. The run of cc2f15f (SIGNOFF PASS, 18 cells, 43 rows, 6 faults) equals the run of 4b96538 for the first four inductor sets and the run of 2d706cc for the other primitives. A mismatch row gives the mean and the mean less and plus three sigma of 40 samples.
 
 .. list-table::
    :header-rows: 1

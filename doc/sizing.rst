@@ -135,7 +135,7 @@ The study runs at tt and at four extreme corners, chosen from the worst figures 
 Results
 -------
 
-The accepted point, trial 126, lowers I_C1 from 11.6 to 10.7 mA, raises L_B from 1.24 to 1.44 nH (d 130 to 145 µm) and C_M from 204 to 217 fF, and moves R_M (82.3 to 79.1 Ω), R_F (25.0 to 21.8 Ω, now three segments), L_M (d 124 to 123 µm) and L_F (d 130 to 132 µm). It keeps both emitter counts at ten. The three new inductor sets are drawn and checked in the primitives sign-off. The Q rows of the two two-turn sets, with the d 140 set's, are unmet in its run of commit RUN_A and stand in `signoff/pending` (Primitives, Inductor).
+The accepted point, trial 126, lowers I_C1 from 11.6 to 10.7 mA, raises L_B from 1.24 to 1.44 nH (d 130 to 145 µm) and C_M from 204 to 217 fF, and moves R_M (82.3 to 79.1 Ω), R_F (25.0 to 21.8 Ω, now three segments), L_M (d 124 to 123 µm) and L_F (d 130 to 132 µm). It keeps both emitter counts at ten. The three new inductor sets are drawn and checked in the primitives sign-off. The Q rows of the two two-turn sets, with the d 140 set's, are unmet in its run of commit 59347b0 and stand in `signoff/pending` (Primitives, Inductor).
 
 The table gives the worst figure of each row at the 35 corners before (the hand sizing, equalizer sign-off run of commit bae57ce) and after (the sized netlist, equalizer sign-off run of commit bf9485e), and the normalised margins of the objective at the 35 corners from the judging stage of the study's run. The p1db margin is that of the compression at −6 dBm.
 
