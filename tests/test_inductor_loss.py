@@ -131,7 +131,7 @@ def test_field_solve_disk_contact_against_spreading_resistance():
     shape = loss.Geometry(electrodes=((0.5, 20.0),), bottom=0.0, top=0.0, ring=(400.0, 401.0),
                           dielectrics=model.stack().dielectrics, silicon=((2.0, 2000.0),), mesh=2.0)
     resistance = 1 / loss.field_admittance(shape, 1e3)[0, 0].real
-    contact, _ = loss.disk_substrate(40.0)
+    contact = 0.5 / (2 * 40e-6)
     ring = 0.5 / (2 * math.pi * 400e-6)
     assert resistance == pytest.approx(contact - ring, rel=0.1)
 
@@ -160,6 +160,7 @@ def test_eddy_loss_of_a_small_loop_against_the_dipole_form():
 def test_quality_with_the_model_shunt_is_the_model_q():
     pi = model.model(*D140)
     shunt = loss.chain(pi.c_oxide / 2, 2 * pi.r_substrate, pi.c_substrate / 2)
+    assert loss.model_shunt(pi) == pytest.approx(shunt, rel=1e-12)
     assert loss.quality(pi, shunt) == pytest.approx(pi.quality(), rel=1e-9)
     assert loss.quality(pi, 0.0) > loss.quality(pi, shunt) > loss.quality(pi, shunt, added=0.5)
     hot = loss.at_temperature(pi, 85.0)

@@ -158,18 +158,6 @@ def chain(capacitance, resistance, substrate_capacitance, frequency=FREQUENCY):
     return 1 / (1 / (1j * omega * capacitance) + 1 / (1 / resistance + 1j * omega * substrate_capacitance))
 
 
-def disk_substrate(diameter, conductivity=BULK[0]):
-    """Spreading resistance (ohm) and capacitance (F) of a disk of the given diameter (um) on a half space of
-    silicon: R = rho / (2 D), and C from the silicon's own relaxation time."""
-    resistivity = 1 / conductivity
-    resistance = resistivity / (2 * diameter * UM)
-    return resistance, SILICON * EPSILON0 * resistivity / resistance
-
-
-def outer_diameter(w, s, d, nr_r):
-    return d + 2 * nr_r * w + 2 * (nr_r - 1) * s
-
-
 # field solve
 
 def _axis(breaks, steps):
@@ -417,13 +405,16 @@ def at_temperature(pi, temperature):
                                r_skin=pi.r_skin * (1 + model.TC1 / 2 * rise))
 
 
+def model_shunt(pi):
+    """The pi-model's own oxide and substrate branch at LA (S)."""
+    return chain(pi.c_oxide / 2, 2 * pi.r_substrate, pi.c_substrate / 2)
+
+
 def quality(pi, shunt, added=0.0, frequency=FREQUENCY):
-    """Q with LB grounded of the pi-model's series branch (with an added series resistance) and turn capacitance,
-    with a given shunt at LA (S) in place of the model's own."""
-    omega = 2 * math.pi * frequency
-    skin = 1 / (1 / pi.r_skin + 1 / (1j * omega * pi.l_skin))
-    series = 1j * omega * pi.l_series + pi.r_dc + added + skin
-    impedance = 1 / (1 / series + 1j * omega * pi.c_turns + shunt)
+    """Q with LB grounded of the pi-model with an added series resistance and a given shunt at LA (S) in place of
+    its own."""
+    found = dataclasses.replace(pi, r_dc=pi.r_dc + added)
+    impedance = 1 / (found.y11(frequency) - model_shunt(pi) + shunt)
     return impedance.imag / impedance.real
 
 
@@ -470,7 +461,7 @@ def loss(w, s, d, nr_r, temperature=TEMPERATURE, hot=1.5):
     found = pieces(spiral)
     total, seen = weighted(found)
     _, top_seen = weighted(found, ("TopMetal2",))
-    resistance, substrate = disk_substrate(outer_diameter(*sizes))
+    resistance, substrate = model.substrate(spiral)
 
     shape = geometry(*sizes)
     weights = turn_weights(spiral, *sizes)
@@ -480,7 +471,7 @@ def loss(w, s, d, nr_r, temperature=TEMPERATURE, hot=1.5):
     field_hot, _ = field_shunt(warm, weights, seen / top_seen)
     loops = [sum(pair) / 2 for pair in shape.electrodes]
     eddy = eddy_resistance(loops, (shape.bottom + shape.top) / 2)
-    shunts = {"pi-model": chain(pi.c_oxide / 2, 2 * pi.r_substrate, pi.c_substrate / 2),
+    shunts = {"pi-model": model_shunt(pi),
               "hand sum": seen / total * chain(total, resistance, substrate),
               "field": field,
               f"field, Si rho x{hot:g}": field_hot}
