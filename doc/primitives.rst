@@ -281,7 +281,7 @@ The Q floors of the two-turn sets of d 132, 140 and 145 um were written from the
 - The hand sum gives each segment of the drawn path its capacitance to the substrate from the kit's Magic layer-pair values of the nominal variant (TopMetal2 3.233 aF/um2 and 31.175 aF/um, TopMetal1 5.649 aF/um2 and 37.383 aF/um). The edge term is counted on every side wall that no track of the same layer faces across a gap narrower than the tracks. With LB grounded the voltage falls along the path from LA, so each segment is weighted by the mean square of its voltage, and LA sees 0.332 of the whole capacitance of these sets, where the pi-model puts one half. The substrate behind it is the model's disk of the outer diameter on a half space at the bulk conductivity below.
 - The field solve takes each turn as an annulus of its drawn width in TopMetal2, at the radius of the circle with the perimeter of the turn's centre line, over the ITF dielectrics and the silicon of the kit's openEMS example (IHP SG13G2 openEMS example SG13_Octagon_L2n0, stack definition): 3.75 um of epi at 5 S/m over 280 um at 2 S/m, relative permittivity 11.9, with the backside floating. The primitive's substrate ring is the only ground, placed at its nearest distance from the centre. div((sigma + j omega epsilon) grad phi) = 0 is solved on an axisymmetric finite-volume mesh, and the turns' admittance matrix is weighted by the mean product of their voltages at each azimuth. The direct coupling between the turns, which the model keeps in C_p, is taken out, and the leads, which the solve does not hold, are added in proportion to their weighted capacitance. The kit gives the silicon's conductivity at one temperature, so the solve is also run with it divided by 1.5, about the fall of the hole mobility of lightly doped silicon from 27 to 85 C.
 
-The table is the output at commit 59347b0. Q is at 10 GHz and 85 C with LB grounded, and its share is the part of Q that the shunt takes. The model's own row reproduces the sign-off bench's figures to four digits.
+The table is the output at commit 565948d, which differs from that at commit 59347b0 only in the hand sum's susceptance of the d 140 set (479.3 uS there). Q is at 10 GHz and 85 C with LB grounded, and its share is the part of Q that the shunt takes. The model's own row reproduces the sign-off bench's figures to four digits.
 
 .. list-table::
    :header-rows: 1
@@ -301,7 +301,7 @@ The table is the output at commit 59347b0. Q is at 10 GHz and 85 C with LB groun
    * -
      - hand sum
      - 88.9
-     - 479.3
+     - 479.4
      - 12.7
      - 12.18
    * -
