@@ -8,7 +8,7 @@ SYSTEM_PATH := $(PATH)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup layouts check-layout signoff test unit clean study filter-plots starting-point inductor-model \
-	sizing sizing-plot bench-sizing
+	sizing sizing-plot bench-sizing p1db-long p1db-holds
 
 all: layouts check-layout signoff
 
@@ -59,10 +59,21 @@ sizing-plot: $(INSTALLED)
 bench-sizing: $(INSTALLED)
 	$(PYTHON) -m heslopecells.sizing.bench --run build/bench-sizing
 
+# the p1db bench's long sweep, every level from -16 to -2 dBm, at every corner (about 160 core-minutes)
+p1db-long: $(INSTALLED)
+	signoff sim benches/p1db_long.toml p1db --out build/p1db-long
+
+# the short form's convergence study: its hold against the 1 dB point at three corners
+p1db-holds: $(INSTALLED)
+	signoff sim signoff/equalizer.toml p1db --corner tt,ss_wbw_m40,ff_bwb_85 --at hold=60,80,100,140,200 \
+	  --out build/p1db-holds
+
 unit: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-test: unit check-layout signoff
+# the unit tests run beside the sign-off, so that a 2-core machine keeps both cores busy
+test: $(INSTALLED)
+	$(MAKE) -j2 --output-sync=target unit check-layout signoff
 
 clean:
 	rm -rf build spec

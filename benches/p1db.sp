@@ -1,9 +1,12 @@
-equalizer 1 dB compression at 12 GHz
-* one transient at code 8, a 50 ohm source into RFIN and 50 ohm on RFOUT, the emf stepped through fixed available
-* powers at zero crossings so that the bias carries over, as in a CW power sweep; the last 4 periods of each level
-* give the output fundamental, written with the available power to p1db_sweep.txt for the post step
-* Q1's base bias follows the rectified drive through R_B and C_BYP in about 40 periods, so a level from -16 dBm up
-* holds 100 periods; at tt that reads 0.04 dB above a 200-period sweep
+equalizer 1 dB compression at 12 GHz, short form
+* one transient at code 8, a 50 ohm source into RFIN and 50 ohm on RFOUT; the simulator stops at the end of each
+* level and the emf steps to the next just after a zero crossing, so that the bias carries over as in a CW power
+* sweep, and the last 4 periods of each level give the output fundamental
+* after three small-signal levels a search holds whole dBm levels from -9 dBm until two levels 1 dB apart, each
+* reached from below, bracket the 1 dB point, and writes the small-signal levels and that pair to p1db_sweep.txt
+* for the post step; p1db_long.sp holds every level from -16 to -2 dBm
+* Q1's base bias settles with a time constant of about 40 periods, so a level holds 100 periods after a 1 dB step,
+* 40 ln(n) more after a jump of n dB and 180 after the small-signal levels
 * trap stops on 'timestep too small' when a level of -1 to +5 dBm starts from rest, so gear is used
 
 .option method=gear
@@ -11,31 +14,19 @@ equalizer 1 dB compression at 12 GHz
 
 Vsupply vcc 0 {vdd}
 
-* available power in dBm: -30 to -28 for the small-signal gain, -24, -20, then 1 dB steps from -16 to -2 dBm
-* (at ff_bbb_m40 and ff_wwb_m40 the transient stops on 'timestep too small' in Q1 at 0 and +2 dBm)
-* a line a level: its window's start and end in periods, then the next level 1 ps later
-Vlev lev 0 pwl(
-+ 0 -30
-+ {12*per} -30 {16*per} -30 {16*per+1p} -29
-+ {28*per} -29 {32*per} -29 {32*per+1p} -28
-+ {44*per} -28 {48*per} -28 {48*per+1p} -24
-+ {84*per} -24 {88*per} -24 {88*per+1p} -20
-+ {124*per} -20 {128*per} -20 {128*per+1p} -16
-+ {224*per} -16 {228*per} -16 {228*per+1p} -15
-+ {324*per} -15 {328*per} -15 {328*per+1p} -14
-+ {424*per} -14 {428*per} -14 {428*per+1p} -13
-+ {524*per} -13 {528*per} -13 {528*per+1p} -12
-+ {624*per} -12 {628*per} -12 {628*per+1p} -11
-+ {724*per} -11 {728*per} -11 {728*per+1p} -10
-+ {824*per} -10 {828*per} -10 {828*per+1p} -9
-+ {924*per} -9 {928*per} -9 {928*per+1p} -8
-+ {1024*per} -8 {1028*per} -8 {1028*per+1p} -7
-+ {1124*per} -7 {1128*per} -7 {1128*per+1p} -6
-+ {1224*per} -6 {1228*per} -6 {1228*per+1p} -5
-+ {1324*per} -5 {1328*per} -5 {1328*per+1p} -4
-+ {1424*per} -4 {1428*per} -4 {1428*per+1p} -3
-+ {1524*per} -3 {1528*per} -3 {1528*per+1p} -2
-+ {1624*per} -2 {1628*per} -2)
+* available power in dBm, set by the search
+Vlev lev 0 dc -30
+* periods a level holds after a 1 dB step, read by the search (convergence study: signoff sim --at hold=...)
+.param hold=100
+Vhold hold 0 {hold}
+Rhold hold 0 1k
+* a time point at every period's end, where a window ends
+Vtick tick 0 pwl(0 0 {per} 1) r=0
+Rtick tick 0 1k
+* elapsed periods for the stops: 'stop when time > t' takes t to six digits, a few fs off a period's end
+Vclock clock 0 pwl(0 0 {4000*per} 4000)
+Rclock clock 0 1k
+
 * emf amplitude sqrt(8 * 50 ohm * P_av)
 Bemf src 0 V = sqrt(0.4*pow(10, v(lev)/10))*sin(2*pi*f0*time)
 Rs src rfin 50
@@ -55,50 +46,167 @@ Ctap12 tap12 0 13.5f
 Rtap12 tap12 0 1meg
 
 .control
-* the ends of the levels in periods, as in Vlev
-compose ends values 16 32 48 88 128 228 328 428 528 628 728 828 928 1028 1128 1228 1328 1428 1528 1628
+* small-signal levels and their holds in periods, then the search's settings; kfirst is the law's slope,
+* d ln(compression)/d level, until two levels give it
+compose small values (-30) (-29) (-28)
+compose smallhold values 16 8 8
+let start = -9
+let hold = @vhold[dc]
+let holdfirst = hold + 80
+let holdjump = 40
+let kfirst = 0.3
+let jumpmost = 4
+let most = 12
 let per = 1/12e9
 let nmeas = 4
 let h = per/64
 let tol = h/100
-save v(rfout) v(lev)
-* one period past the last level, so that its window's end is a corner of Vlev's like the others
-let tstop = (ends[length(ends)-1] + 1)*per
+
+* search tables by level + 40, from -40 to +10 dBm
+let seen = vector(51)*0
+let pouts = vector(51)*0
+let comps = vector(51)*0
+let rising = vector(51)*0
+let smallout = vector(3)*0
+
+save v(rfout) v(lev) v(clock)
+let level = small[0]
+let tend = smallhold[0]
+let count = 0
+let done = 0
+let gss = 0
+let prevlevel = 100
+let prevcomp = 0
+let low = 100
+let rose = 1
+let tstop = 4000*per
+stop when v(clock) > $&tend
 tran $&h $&tstop 0 $&h
-* trapezoids between the simulator's points: the window's ends are Vlev's corners, so points of the run (to
-* within rounding); a piece on the 1 ps step after a window, which ngspice may cut into fs pieces, is left out
-let n = length(time)
-let ta = time[0,n-2]
-let tb = time[1,n-1]
-let dt = tb - ta
-let vo = v(rfout)
-let lv = v(lev)
-let wa = 2*pi*12e9*ta
-let wb = 2*pi*12e9*tb
-let ca = (vo[0,n-2]*cos(wa) + vo[1,n-1]*cos(wb))/2*dt
-let sa = (vo[0,n-2]*sin(wa) + vo[1,n-1]*sin(wb))/2*dt
-let la = lv[0,n-2]
-let lb = lv[1,n-1]
-echo "# pav_dbm pout_dbm" > p1db_sweep.txt
-let k = 0
-while k < length(ends)
-  let lo = (ends[k] - nmeas)*per
-  let hi = ends[k]*per
-  let m = (ta ge lo - tol)*(tb le hi + tol)*(abs(lb - la) lt 1e-6)
+
+while done = 0
+* fundamental of the level's last periods, by trapezoids between the simulator's points
+  let n = length(time)
+  let ta = time[0,n-2]
+  let tb = time[1,n-1]
+  let dt = tb - ta
+  let vo = v(rfout)
+  let lv = v(lev)
+  let wa = 2*pi*12e9*ta
+  let wb = 2*pi*12e9*tb
+  let ca = (vo[0,n-2]*cos(wa) + vo[1,n-1]*cos(wb))/2*dt
+  let sa = (vo[0,n-2]*sin(wa) + vo[1,n-1]*sin(wb))/2*dt
+  let la = lv[0,n-2]
+  let lb = lv[1,n-1]
+  let lo = (tend - nmeas)*per
+  let hi = tend*per
+  let m = (ta ge lo - tol)*(tb le hi + tol)
   let span = (n-1)*mean(m*dt)
   let a = 2*(n-1)*mean(m*ca)/span
   let b = 2*(n-1)*mean(m*sa)/span
-  let pout_dbm = 10*log10((a^2 + b^2)/(2*50)/1e-3)
-  let pav_dbm = vecmax(m*la - 1e3*(1 - m))
+  let pout = 10*log10((a^2 + b^2)/(2*50)/1e-3)
+  let gain = pout - level
   let wanted = hi - lo
   if abs(span - wanted) > tol
-    echo "error: the window of level $&k spans $&span s, not $&wanted s"
+    echo "error: the window of level $&level dBm spans $&span s, not $&wanted s"
+    let done = 2
   end
-  if pav_dbm - vecmin(m*la + 1e3*(1 - m)) > 1e-6
-    echo "error: the window of level $&k straddles a step"
+  if vecmax(m*la - 1e3*(1 - m)) - vecmin(m*la + 1e3*(1 - m)) > 1e-6
+    echo "error: the window of level $&level dBm straddles a step"
+    let done = 2
   end
-  echo $&pav_dbm $&pout_dbm >> p1db_sweep.txt
-  let k = k + 1
+  if vecmax(m*la - 1e3*(1 - m)) ne level
+    echo "error: the window of level $&level dBm ran at another level"
+    let done = 2
+  end
+  echo "level $&level dBm to period $&tend gives $&pout dBm"
+
+  if count < 3
+* small-signal levels
+    let smallout[count] = pout
+    if count = 0
+      let gss = gain
+    end
+    if count < 2
+      let next = small[count + 1]
+      let held = smallhold[count + 1]
+    else
+      let next = start
+      let held = holdfirst
+    end
+  else
+* search: a bracket counts only levels reached from below, as in a power sweep; a compressed level steps down
+* 2 dB, a level after a step down climbs 1 dB, and any other steps up by the law of the last two levels
+    let at = level + 40
+    let comp = gss - gain
+    let seen[at] = 1
+    let pouts[at] = pout
+    let comps[at] = comp
+    let rising[at] = rose
+    let next = level + 1
+    if comp ge 1
+      if rose and rising[at - 1] and comps[at - 1] < 1
+        let low = level - 1
+        let done = 1
+      end
+      let next = level - 2
+    else
+      if rose and rising[at + 1] and comps[at + 1] ge 1
+        let low = level
+        let done = 1
+      end
+      let above = 0
+      let up = at + 1
+      while up < 51
+        if seen[up] and comps[up] ge 1
+          let above = 1
+        end
+        let up = up + 1
+      end
+      if rose and not above
+        let k = kfirst
+        if prevlevel < level and prevcomp > 0 and comp > prevcomp
+          let k = ln(comp/prevcomp)/(level - prevlevel)
+        end
+        let jump = floor(ln(1/max(comp, 0.05))/k)
+        let next = level + min(max(jump, 1), jumpmost)
+      end
+    end
+    let held = floor(hold + holdjump*ln(abs(next - level)) + 0.5)
+    let rose = next > level
+    let prevlevel = level
+    let prevcomp = comp
+  end
+
+  let count = count + 1
+  if done = 0 and count ge most
+    echo "error: no two levels 1 dB apart bracket the 1 dB point after $&most levels"
+    let done = 2
+  end
+  if done = 0
+    let level = next
+    let tend = tend + held
+    alter vlev dc = $&level
+    delete all
+    stop when v(clock) > $&tend
+    resume
+  end
+end
+
+if done = 1
+  echo "# pav_dbm pout_dbm" > p1db_sweep.txt
+  let k = 0
+  while k < 3
+    let level = small[k]
+    let pout = smallout[k]
+    echo $&level $&pout >> p1db_sweep.txt
+    let k = k + 1
+  end
+  let level = low
+  let pout = pouts[low + 40]
+  echo $&level $&pout >> p1db_sweep.txt
+  let level = low + 1
+  let pout = pouts[low + 41]
+  echo $&level $&pout >> p1db_sweep.txt
 end
 .endc
 

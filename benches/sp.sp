@@ -1,7 +1,6 @@
 equalizer s-parameters over the trim codes
 * 50 ohm ports on RFIN and RFOUT, sp from 0.1 to 40 GHz in 0.1 GHz steps at each code 0 to 15, one Touchstone file
-* a code for the post step (equalizer_code8.s2p holds the code of the gain, slope and match rows), and Q2's V_CE at
-* each code
+* a code for the post step (equalizer_code8.s2p holds the code of the gain, slope and match rows)
 * each detector tap carries half of the 27 fF detector budget, with 1 Mohm as the DC path a biased detector input gives
 
 Vsupply vcc 0 {vdd}
@@ -29,9 +28,6 @@ while code < 16
   alter vtrim2 dc = 1.2*(floor(code/4) - 2*floor(code/8))
   alter vtrim3 dc = 1.2*floor(code/8)
   set tag = $&code
-  op
-  let vce2 = v(xdut.x) - v(xdut.c1)
-  echo vce2_code{$tag}_v = $&vce2
   sp lin 400 0.1e9 40e9
   let Rbase = 50
   wrs2p equalizer_code{$tag}.s2p

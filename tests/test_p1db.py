@@ -1,3 +1,4 @@
+import concurrent.futures
 import math
 
 import pytest
@@ -5,6 +6,7 @@ import pytest
 from conftest import ROOT, swap
 from heslopecells.sim import ngspice, p1db
 from heslopecells.sim.figures import FigureError, figures
+from heslopecells.sizing import trial
 
 DUT = "Xdut rfin rfout tap8 tap12 trim3 trim2 trim1 trim0 vcc 0 equalizer"
 
@@ -52,22 +54,29 @@ def test_just_past_the_limit(capsys, tmp_path, drop, compresses):
         assert code == 1 and "never falls 1 dB" in err and "ip1db_dbm" not in out
 
 
-def cubic_deck(a1, a3):
+def cubic_deck(a1, a3, deck="p1db.sp"):
     """The p1db bench with the equalizer replaced by a matched 50 ohm input and v(rfout) = a1 u - a3 u^3, where u is
     v(rfin) held within the cubic's peaks (+-sqrt(a1 / 3 a3)); the output source sees the bench's 50 ohm load through
     50 ohm, so it drives twice the wanted voltage."""
     knee = math.sqrt(a1 / (3 * a3))
     limiter = "\n".join(["Rin rfin 0 50", f"Bclip u 0 V = min(max(v(rfin), {-knee}), {knee})",
                          f"Bcubic y 0 V = 2*({a1}*v(u) - {a3}*v(u)*v(u)*v(u))", "Ro y rfout 50"])
-    bench = ngspice.body(ROOT / "benches" / "p1db.sp")
+    bench = ngspice.body(ROOT / "benches" / deck)
     return "\n".join(["* cubic limiter", ".param vdd=2.5", swap(bench, DUT, limiter)])
 
 
-def test_cubic_limiter_through_the_bench(capsys, tmp_path, monkeypatch):
+# a3 puts the 1 dB point at -7.42 dBm, or below the short form's first level (-10.6 dBm), or 5.5 dB above it
+CUBICS = {"long": ("p1db_long.sp", 16.0), "short": ("p1db.sp", 16.0), "short-low": ("p1db.sp", 33.3),
+          "short-high": ("p1db.sp", 6.5)}
+
+
+@pytest.mark.parametrize("case", CUBICS)
+def test_cubic_limiter_through_the_bench(capsys, tmp_path, monkeypatch, case):
     """Below the knee the fundamental is (a1 - 3/4 a3 A^2) A, 1 dB down at A^2 = 4/3 (1 - 10^(-1/20)) a1/a3, about
     0.145 a1/a3; with a 50 ohm matched input A is half the emf, so the available power is A^2 / 100 ohm."""
-    a1, a3 = 2.0, 16.0
-    ngspice.run(cubic_deck(a1, a3), tmp_path)
+    deck, a3 = CUBICS[case]
+    a1 = 2.0
+    ngspice.run(cubic_deck(a1, a3, deck), tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert p1db.main([]) == 0
     found = {name: values[0] for name, values in figures(capsys.readouterr().out).items()}
@@ -87,12 +96,65 @@ def test_cubic_limiter_through_the_bench(capsys, tmp_path, monkeypatch):
     assert found["op1db_dbm"] == pytest.approx(found["ip1db_dbm"] + found["gain_ss_db"] - 1, abs=1e-4)
 
 
+@pytest.mark.parametrize("gap, holds", [(1.0, True), (1.01, False)])
+def test_bracket_just_past_its_width(capsys, tmp_path, gap, holds):
+    """Small-signal levels, then two levels that bracket the 1 dB point, 1 dB or 1.01 dB apart."""
+    rows = [(-30, 12.0), (-29, 12.0), (-28, 12.0), (-9.0, 11.5), (-9.0 + gap, 10.5)]
+    (tmp_path / "pair.txt").write_text("".join(f"{level:g} {level + gain:g}\n" for level, gain in rows))
+    code = p1db.main(["--file", str(tmp_path / "pair.txt")])
+    out, err = capsys.readouterr()
+    if holds:
+        assert code == 0, err
+        assert figures(out)["ip1db_dbm"] == [pytest.approx(-8.5, abs=1e-4)]
+    else:
+        assert code == 1 and "more than 1 dB apart" in err and out == ""
+
+
 def test_bench_window_across_a_step_fails(tmp_path):
-    """The control section's level ends must be Vlev's: a window across a step makes ngspice print an error line."""
-    deck = cubic_deck(2.0, 16.0)
+    """The long form's level ends must be Vlev's: a window across a step makes ngspice print an error line."""
+    deck = cubic_deck(2.0, 16.0, "p1db_long.sp")
     start = deck.index("compose ends values 16 32 ")
     with pytest.raises(FigureError, match="window of level 1"):
         ngspice.run(swap(deck, deck[start:start + 26], "compose ends values 16 34 "), tmp_path)
+
+
+def test_short_form_window_past_the_stop_fails(tmp_path):
+    """The short form measures up to where the simulator stopped: a window that ends a period later is short."""
+    deck = swap(cubic_deck(2.0, 16.0), "  let hi = tend*per\n", "  let hi = (tend + 1)*per\n")
+    with pytest.raises(FigureError, match="window of level -30 dBm spans"):
+        ngspice.run(deck, tmp_path)
+
+
+def test_short_form_search_that_cannot_bracket_fails(tmp_path):
+    """A search held to three levels past the small-signal ones never brackets a point 5.5 dB above its start."""
+    deck = swap(cubic_deck(2.0, 6.5), "let most = 12\n", "let most = 6\n")
+    with pytest.raises(FigureError, match="no two levels 1 dB apart bracket the 1 dB point after 6 levels"):
+        ngspice.run(deck, tmp_path)
+    assert not (tmp_path / p1db.FILE).exists()
+
+
+def equalizer_deck(deck, corner="tt"):
+    """A p1db deck on the equalizer under the header that the sizing trials write for a corner."""
+    return "\n".join([f"* {deck} at {corner}", *trial.header(trial.corners()[corner], trial.row_level()),
+                      f'.include "{ROOT / "models" / "inductor2.spice"}"',
+                      f'.include "{ROOT / "cells" / "equalizer.spice"}"', ngspice.body(ROOT / "benches" / deck)])
+
+
+def test_short_form_against_the_long_sweep_at_tt(tmp_path):
+    """Both forms on the equalizer at tt, side by side: the short form's 1 dB point lies within 0.1 dB of the long
+    sweep's, and its levels are the small-signal ones and the bracketing pair."""
+    decks = ("p1db.sp", "p1db_long.sp")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(ngspice.run, equalizer_deck(deck), tmp_path / deck, "run", 20) for deck in decks]
+        for run in runs:
+            run.result()
+    sweeps = {deck: p1db.parse((tmp_path / deck / p1db.FILE).read_text()) for deck in decks}
+    short, long = (p1db.results(sweeps[deck]) for deck in decks)
+    assert short["ip1db_dbm"] == pytest.approx(long["ip1db_dbm"], abs=0.1)
+    assert short["gain_ss_db"] == pytest.approx(long["gain_ss_db"], abs=0.002)
+    levels = [level for level, _ in sweeps["p1db.sp"]]
+    assert levels[:3] == [-30, -29, -28] and len(levels) == 5 and levels[4] - levels[3] == 1
+    assert levels[3] < short["ip1db_dbm"] <= levels[4]
 
 
 GOOD = sweep_text(SWEEPS["a"][0])

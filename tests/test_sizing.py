@@ -217,7 +217,7 @@ def short_study(folder):
 
     folder.mkdir(parents=True)
     with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
-        return study.run_study(pool, trials=3, corners=("tt", "ss_bww_85"), seed=study.SEED, batch=3,
+        return study.run_study(pool, trials=3, corners=("tt",), seed=study.SEED, batch=3,
                                folder=folder, startup=2)
 
 

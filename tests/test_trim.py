@@ -98,11 +98,17 @@ def equalizer_header(folder):
             f".include {ROOT / 'cells' / 'equalizer.spice'}"]
 
 
-def test_code_0_slope_against_a_run_with_the_code_forced(tmp_path, capsys):
+@pytest.fixture(scope="session")
+def sp_at_tt(tmp_path_factory):
+    """The sp bench on the equalizer at tt, one run for the tests below."""
+    folder = tmp_path_factory.mktemp("sp_tt")
+    ngspice.run("\n".join([*equalizer_header(folder), ngspice.body(ROOT / "benches" / "sp.sp")]), folder, minutes=3)
+    return folder
+
+
+def test_code_0_slope_against_a_run_with_the_code_forced(sp_at_tt, tmp_path, capsys):
     """The sp bench steps the trim sources with alter; a second run holds code 0 from the start."""
-    swept = tmp_path / "swept"
-    ngspice.run("\n".join([*equalizer_header(swept), ngspice.body(ROOT / "benches" / "sp.sp")]), swept, minutes=3)
-    assert trim.main(["--folder", str(swept)]) == 0
+    assert trim.main(["--folder", str(sp_at_tt)]) == 0
     from_sweep = figures(capsys.readouterr().out)["slope_code0_db_per_ghz"][0]
 
     forced = tmp_path / "forced"
@@ -114,6 +120,23 @@ def test_code_0_slope_against_a_run_with_the_code_forced(tmp_path, capsys):
     alone = twoport.slope_db_per_ghz(sparameters.read(forced / "forced.s2p"))
     assert 1.0 < alone < 2.5
     assert from_sweep == pytest.approx(alone, abs=2e-4)
+
+
+def test_trim_deck_gives_the_sp_deck_slope_at_every_code(sp_at_tt, tmp_path, capsys):
+    """The trim bench's deck runs only 8, 10 and 12 GHz; its slope at each code is the sp bench's."""
+    ngspice.run("\n".join([*equalizer_header(tmp_path), ngspice.body(ROOT / "benches" / "trim.sp")]), tmp_path,
+                minutes=3)
+    assert [network.f.tolist() for network in sparameters.networks(tmp_path)] == [[8e9, 10e9, 12e9]] * 16
+    tables = {}
+    for name, folder in (("sp", sp_at_tt), ("trim", tmp_path)):
+        assert trim.main(["--folder", str(folder)]) == 0
+        tables[name] = {key: values[0] for key, values in figures(capsys.readouterr().out).items()}
+    assert tables["trim"].keys() == tables["sp"].keys()
+    for code in range(16):
+        key = f"slope_code{code}_db_per_ghz"
+        assert tables["trim"][key] == pytest.approx(tables["sp"][key], abs=1e-4), key
+    # a code's slope is about a thousand times the tolerance, and it rises with the code
+    assert 1.0 < tables["trim"]["slope_code0_db_per_ghz"] < tables["trim"]["slope_code15_db_per_ghz"]
 
 
 def test_code_step_from_7_to_8_settles(tmp_path):

@@ -4,8 +4,8 @@ power in dBm, levels rising; lines from '#' are comments).
 
 The small-signal gain is the gain at the lowest level, and the lowest SMALL_LEVELS levels must agree within
 SMALL_SPREAD_DB, or else the sweep does not start small-signal. The 1 dB point is where the gain first falls
-COMPRESSION_DB below it, interpolated linearly in dB between the two levels that bracket it; a sweep that never falls
-that far fails. op1db is the output power there, ip1db + gain_ss - 1 dB."""
+COMPRESSION_DB below it, interpolated linearly in dB between the two levels that bracket it, which must lie at most
+BRACKET_DB apart; a sweep that never falls that far fails. op1db is the output power there, ip1db + gain_ss - 1 dB."""
 import argparse
 import math
 import sys
@@ -14,6 +14,7 @@ from .figures import NUMBER, FigureError, report, run_file
 
 FILE = "p1db_sweep.txt"
 COMPRESSION_DB = 1.0
+BRACKET_DB = 1.0
 SMALL_LEVELS = 3
 SMALL_SPREAD_DB = 0.05
 
@@ -61,6 +62,9 @@ def compression(sweep, drop=COMPRESSION_DB):
     target = gains[0] - drop
     for k in range(1, len(sweep)):
         if gains[k] <= target:
+            if levels[k] - levels[k - 1] > BRACKET_DB + 1e-9:
+                raise FigureError(f"the 1 dB point lies between {levels[k - 1]:g} and {levels[k]:g} dBm, more than "
+                                  f"{BRACKET_DB:g} dB apart")
             fraction = (gains[k - 1] - target) / (gains[k - 1] - gains[k])
             return levels[k - 1] + fraction * (levels[k] - levels[k - 1]), gains[0]
     raise FigureError(f"the gain never falls {drop:g} dB below its small-signal {gains[0]:.3f} dB: at most "
