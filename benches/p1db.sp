@@ -84,7 +84,8 @@ stop when v(clock) > $&tend
 tran $&h $&tstop 0 $&h
 
 while done = 0
-* fundamental of the level's last periods, by trapezoids between the simulator's points
+* fundamental of the level's last periods, by trapezoids between the simulator's points, the intervals at the
+* window's ends cut at its edges
   let n = length(time)
   let ta = time[0,n-2]
   let tb = time[1,n-1]
@@ -93,16 +94,24 @@ while done = 0
   let lv = v(lev)
   let wa = 2*pi*12e9*ta
   let wb = 2*pi*12e9*tb
-  let ca = (vo[0,n-2]*cos(wa) + vo[1,n-1]*cos(wb))/2*dt
-  let sa = (vo[0,n-2]*sin(wa) + vo[1,n-1]*sin(wb))/2*dt
   let la = lv[0,n-2]
   let lb = lv[1,n-1]
   let lo = (tend - nmeas)*per
   let hi = tend*per
-  let m = (ta ge lo - tol)*(tb le hi + tol)
-  let span = (n-1)*mean(m*dt)
-  let a = 2*(n-1)*mean(m*ca)/span
-  let b = 2*(n-1)*mean(m*sa)/span
+  let t1 = ta + (lo - ta)*(ta lt lo)
+  let t2 = tb + (hi - tb)*(tb gt hi)
+  let m = t2 gt t1
+  let f1 = (t1 - ta)/(dt + (dt eq 0))
+  let f2 = (t2 - ta)/(dt + (dt eq 0))
+  let ca = vo[0,n-2]*cos(wa)
+  let cb = vo[1,n-1]*cos(wb)
+  let sa = vo[0,n-2]*sin(wa)
+  let sb = vo[1,n-1]*sin(wb)
+  let cint = (2*ca + (cb - ca)*(f1 + f2))/2*(t2 - t1)
+  let sint = (2*sa + (sb - sa)*(f1 + f2))/2*(t2 - t1)
+  let span = (n-1)*mean(m*(t2 - t1))
+  let a = 2*(n-1)*mean(m*cint)/span
+  let b = 2*(n-1)*mean(m*sint)/span
   let pout = 10*log10((a^2 + b^2)/(2*50)/1e-3)
   let gain = pout - level
   let wanted = hi - lo
@@ -172,7 +181,7 @@ while done = 0
       end
     end
     let held = floor(hold + holdjump*ln(abs(next - level)) + 0.5)
-    let rose = next > level
+    let rose = next gt level
     let prevlevel = level
     let prevcomp = comp
   end
