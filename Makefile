@@ -69,7 +69,7 @@ p1db-holds: $(INSTALLED)
 	  --out build/p1db-holds
 
 unit: $(INSTALLED)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q --durations=10 tests
 
 # the unit tests run beside the sign-off, so that a 2-core machine keeps both cores busy
 test: $(INSTALLED)

@@ -206,3 +206,55 @@ Two findings came from the probes of the fixes on a tt test schematic (Design re
      - A lossless double-tuned match with L_CH on the source side of L_B.
      - In the run of commit bae57ce NF at 12 GHz is at most 2.63 dB (ff_bww_85, an 85 °C corner) over the 35 corners and 1.70 dB over the 40 samples. Held by equalizer:spec:nf_12g until the layout exists.
 
+
+Layout and extraction review
+----------------------------
+
+A review of the layout and extraction steps of the architecture, made before any block is drawn, raised five cases (Design review of the architecture, layout and extraction findings). The figures below are the review's. Only L3 is closed. The others name the part that will cover them, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 26 6 20 18 14
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Part and pending row
+   * - L1
+     - The extracted netlist cannot carry wire inductance or coupling
+     - signoff refuses any element of an extracted netlist that is not a kit device, a resistor or a capacitor, so a series L in each RF section fails the pex item and no spec row runs. ngspice also stops on a K line inside a subcircuit that names an inductor of a deeper instance ("coupling to non-existent inductor").
+     - high
+     - The signed-off netlist holds R and C only. The inductance of a wire section that meets an inductor is folded into that inductor2 instance through an added series inductance parameter of the model, and the emitter return into L_E's. Coupling and the wire inductance that cannot be folded are kept in a study netlist of the project, with K lines at the deck's top level, and the binding rows run on it at their worst corners as a second simulation.
+     - `signoff run signoff/equalizer.toml --only pex` on the folded netlist, and the study netlist against the signed-off one at the worst corners.
+     - The own extractor and the equalizer's extraction, not built yet. Held by brief:extraction:own_rc and equalizer:spec:\*.
+   * - L2
+     - The spiral's capacitance can be missing or counted twice
+     - The kit's LVS deck drops TopMetal2 under the inductor marker, while Magic extracts the spiral as wire (about 44 fF for a one-turn set of L_B's size). An extractor that also counts the spiral as wiring beside the π-model's oxide branch adds about 53 fF to n1, 22 fF to b1 and 28 fF to X, against a budget of 15 fF a node.
+     - medium
+     - Metal under the inductor marker is not wiring. The π-model's oxide and substrate branch is written beside the device as R and C, with the device's own branch off, as the inductor primitive's extraction (`heslopecells/extract/inductor.py`) already writes it for the inductor cells of the primitives sign-off.
+     - A table of each net's capacitance against Magic's in the extraction document.
+     - The own extractor, not built yet. Held by brief:extraction:own_rc.
+   * - L3
+     - CI cannot finish in 60 minutes
+     - A clean clone of the sized schematic on 8 cores passed its unit tests in 412 s, the equalizer spec in 1,555 s and its faults in 240 s. The p1db bench alone took about 165 core-minutes (35 corners of a 1,628-period transient at 64 points a period), more than the 120 core-minutes that 60 minutes on a 2-core machine give for everything, before the layout, the extraction and the calibration neighbour add to it.
+     - high
+     - CI time is counted in core-minutes, by bench, from the sign-off's run folders (`python -m heslopecells.runtime`). The p1db bench reads the 1 dB point from the small-signal levels and a pair of levels 1 dB apart that a search in one transient finds at each corner (Equalizer, P1dB). The trim bench simulates 8, 10 and 12 GHz only, the sp bench lost an operating point per code that nothing read, the unit tests that simulate the whole equalizer run one corner or share one run, and `make test` runs the unit tests beside the sign-off. A block's benches are measured the same way before it is added.
+     - `taskset -c 0,1 bash .ci/run` on a clean clone of commit 03403d3 with an empty HOME ended green in 53 minutes, with 102 core-minutes of user and system time against 215 before. The core-minutes of each bench are in the README (Sign-off, CI time).
+     - Closed by that run.
+   * - L4
+     - The bypass-open fault cannot be caught as planned
+     - A patch that opens C_B2 in the layout generator alone leaves an extraction that no longer matches the schematic, so signoff refuses it, spec:mu ends in error and the fault is not counted as caught.
+     - high
+     - One patch opens the bypass in the generator and in the schematic, so that the extraction still matches and μ is simulated. A miss is listed under signoff's own key for the fault.
+     - The fault entry run at 35 corners on the patched extraction.
+     - The equalizer layout and its extraction, not built yet. Held by brief:fault:bypass_open.
+   * - L5
+     - Wire inductance over the VSS plane is about twice too high
+     - 200 µm of 10 µm TopMetal2 from X to L_M has a partial self-inductance of 158 pH, but a loop inductance of about 80 pH over the Metal1 and Metal2 plane about 9 µm below. With L_M near 0.41 nH the first puts the resonance at 8.5 GHz, where it sits near 9.15 GHz. A test against the same bar formula cannot catch it.
+     - medium
+     - A section's inductance is its loop inductance with the plane as its return, and one drawn path is compared with a microstrip closed form.
+     - A unit test of one path against the closed form, tight enough to catch a factor of 2.
+     - The own extractor, not built yet, whose issue still names the partial self-inductance of a bar and Grover's formula. Held by brief:extraction:own_rc.

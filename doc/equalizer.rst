@@ -277,7 +277,7 @@ In the run of commit bf9485e, V_CE2 falls by 32.4 mV a code, from 1.537 V at cod
      - 1.511 dB/GHz
      - 1.203 dB/GHz
 
-In the run of commit bf9485e the slope rises at every step at every corner. The span runs from 0.330 dB/GHz (ss_bww_m40) to 0.495 dB/GHz, the smallest step is 0.0034 dB/GHz (ss_bwb_m40, code 14 to 15) and the largest 0.085 dB/GHz. The slope at code 15, which the calibration needs above its target and guard band, is at least 1.142 dB/GHz (ff_bww_85). Over 40 samples at tt (`signoff sim signoff/equalizer.toml trim --corner tt --samples 40` at the same commit) the span runs from 0.368 to 0.505 dB/GHz and the smallest step is 0.0042 dB/GHz (code 14 to 15). The table gives the trim bench at tt and at ss_bww_m40, the corner of least span, where the MOSlv ss threshold puts the varactor's transition near the top of the window. V_CE2 is printed by the same deck at each code. The span is least at the ss corners at −40 °C, because the varactor's transition moves to a larger V_CB2 there and reaches the top of the window, and the smallest step is the last, where the transition is spent.
+In the run of commit bf9485e the slope rises at every step at every corner. The span runs from 0.330 dB/GHz (ss_bww_m40) to 0.495 dB/GHz, the smallest step is 0.0034 dB/GHz (ss_bwb_m40, code 14 to 15) and the largest 0.085 dB/GHz. The slope at code 15, which the calibration needs above its target and guard band, is at least 1.142 dB/GHz (ff_bww_85). Over 40 samples at tt (`signoff sim signoff/equalizer.toml trim --corner tt --samples 40` at the same commit) the span runs from 0.368 to 0.505 dB/GHz and the smallest step is 0.0042 dB/GHz (code 14 to 15). The table gives the trim bench at tt and at ss_bww_m40, the corner of least span, where the MOSlv ss threshold puts the varactor's transition near the top of the window. Its V_CE2 column was printed by the sp deck of that run at each code. The sp deck no longer runs that operating point, and the soa bench prints the largest V_CE of each code. The span is least at the ss corners at −40 °C, because the varactor's transition moves to a larger V_CB2 there and reaches the top of the window, and the smallest step is the last, where the transition is spent.
 
 Sizing
 ------
@@ -314,7 +314,7 @@ By hand, the supply current is I_C1 (10.53 mA), plus the current of R_S1 into th
 Results
 -------
 
-Every row of the specification is judged by `signoff run signoff/equalizer.toml` on the schematic, at the 35 corners (tt at 27 °C, tt at −40 and 85 °C, and every combination of the MOSlv, res, cap and hbt extremes at −40 and 85 °C) and over 40 mismatch samples at tt. The gain, slope, match, noise and supply rows are taken at code 8, and mu, vce and lv_voltage are the worst over codes 0 to 15 (design review S1). The table gives the worst value of each row, where it falls and its margin, in the run of commit bf9485e, the sized netlist. The layout is not drawn, so signoff counts every binding row as open, met on the schematic. The run took 16 minutes 30 seconds on 8 cores, its four fault runs included.
+Every row of the specification is judged by `signoff run signoff/equalizer.toml` on the schematic, at the 35 corners (tt at 27 °C, tt at −40 and 85 °C, and every combination of the MOSlv, res, cap and hbt extremes at −40 and 85 °C) and over 40 mismatch samples at tt. The gain, slope, match, noise and supply rows are taken at code 8, and mu, vce and lv_voltage are the worst over codes 0 to 15 (design review S1). The table gives the worst value of each row, where it falls and its margin, in the run of commit bf9485e, the sized netlist. The layout is not drawn, so signoff counts every binding row as open, met on the schematic. The run took 16 minutes 30 seconds on 8 cores, its four fault runs included. The sign-off run of commit 03403d3, after the repair of CI time (the p1db bench's short form, the trim deck at three frequencies and the sp deck without an operating point per code), gives every worst value of the table to the digits printed, but for p1db, −9.67 dBm at the same corner (P1dB, below).
 
 .. list-table::
    :header-rows: 1
@@ -411,9 +411,47 @@ The op bench also prints I_C1 against its 10.7 mA design value. It runs from −
 P1dB
 ----
 
-The p1db bench steps a 12 GHz tone through fixed available powers at code 8 in one transient and finds the input level at which the gain falls 1 dB below its small-signal value. Each level from −16 dBm up holds 100 periods, because Q1's base bias follows the rectified drive through R_B and C_BYP in about 40 periods. A sweep that settles only 20 periods a level reads 0.56 dB high at tt. In the run of commit bf9485e the small-signal gain lies 0.015 to 0.060 dB below S21 at 12 GHz from the sp bench at every corner, and a cubic limiter run through the same deck gives −7.421 dBm against the closed form's −7.417 dBm (test_cubic_limiter_through_the_bench).
+The p1db bench finds the input level at which the gain at 12 GHz and code 8 falls 1 dB below its small-signal value. Its deck drives RFIN from a 50 Ω source in one transient. The simulator stops at the end of each level and the available power steps to the next just after a zero crossing, so that Q1's base bias, which follows the rectified drive through R_B and C_BYP with a time constant of about 40 periods, carries over as in a CW power sweep. The last 4 periods of each level give the output fundamental. After three small-signal levels (−30, −29 and −28 dBm) a search holds whole-dBm levels from −9 dBm. A level compressed by 1 dB or more steps down 2 dB, a level reached by a step down climbs 1 dB, and any other level steps up by the law of the last two levels (the logarithm of the compression taken as linear in the level), by at most 4 dB. The search stops when two levels 1 dB apart, each reached from below, bracket the 1 dB point, and the post step interpolates between them. A bracket wider than 1 dB fails the post step. A level holds 100 periods after a 1 dB step, 40 ln n periods more after a jump of n dB, and 180 periods after the small-signal levels.
 
-In the run of commit bf9485e, ip1db_dbm is −7.10 dBm at tt and runs from −9.65 dBm (ss_wbw_m40) to −4.58 dBm (ff_bwb_85). It misses the −6 dBm stretch row at 27 of the 35 corners (30 with the hand sizing of commit bae57ce, whose tt figure was −7.58 dBm). The gain that the double-tuned input gives at 12 GHz costs compression, as the architecture notes. The sizing study traded part of it through its compression margin at −6 dBm, at a weight of a quarter (Sizing study, Objective). At −2 dBm, the top level, every corner is 1.9 to 3.7 dB compressed. The transient stopped on 'timestep too small' at 0 and +2 dBm at two ff corners at −40 °C in the hand sizing's runs, so the sweep ends at −2 dBm. A corner at 1 dB compression beyond −2 dBm fails the post step rather than giving a number.
+The long sweep, `benches/p1db_long.sp`, holds every level from −16 to −2 dBm for 100 periods, 1,628 periods in all, and is kept outside CI as the reference that the short form is held to and for a designer (`make p1db-long`, about 160 core-minutes). It gave the figures of the run of commit bf9485e, and on the same netlist the equalizer sign-off run of commit aaba367 gave the three figures in the last row of the table below.
+
+The hold was chosen from a convergence study of the short form (`make p1db-holds`, run of commit 11e3888) at tt, at ss_wbw_m40, the corner of least P1dB, and at ff_bwb_85, the corner of greatest P1dB and an 85 °C corner. The study sets the hold after a 1 dB step, and the first level after the small-signal ones holds 80 periods more. A shorter hold leaves the bias short of its final shift, so the 1 dB point reads high. At 100 periods the short form lies within 0.011 dB of the long sweep at all three corners, and 0.03 to 0.06 dB above its own value at 200 periods, as the long sweep lies above a 200-period sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hold after a 1 dB step
+     - tt
+     - ss_wbw_m40
+     - ff_bwb_85
+   * - 60 periods
+     - −6.972 dBm
+     - −9.606 dBm
+     - −4.530 dBm
+   * - 80 periods
+     - −7.051 dBm
+     - −9.641 dBm
+     - −4.570 dBm
+   * - 100 periods
+     - −7.101 dBm
+     - −9.666 dBm
+     - −4.592 dBm
+   * - 140 periods
+     - −7.146 dBm
+     - −9.694 dBm
+     - −4.607 dBm
+   * - 200 periods
+     - −7.166 dBm
+     - −9.707 dBm
+     - −4.619 dBm
+   * - long sweep, 100 periods a level
+     - −7.100 dBm
+     - −9.655 dBm
+     - −4.581 dBm
+
+test_short_form_against_the_long_sweep_at_tt runs both forms at tt and holds them within 0.1 dB of each other. A cubic limiter run through the long sweep and the short form gives −7.421 dBm against the closed form's −7.417 dBm, and through the short form at two other strengths −10.58 dBm (closed form −10.60 dBm, below the search's first level) and −3.52 dBm (−3.51 dBm, 5.5 dB above it), in test_cubic_limiter_through_the_bench. In the run of commit bf9485e the small-signal gain of the long sweep lay 0.015 to 0.060 dB below S21 at 12 GHz from the sp bench at every corner.
+
+In the sign-off run of commit 03403d3 the search took 2 to 5 levels past the small-signal ones, 312 to 696 periods at a corner and 434 on average, against the long sweep's 1,628. ip1db_dbm is −7.10 dBm at tt and runs from −9.67 dBm (ss_wbw_m40) to −4.59 dBm (ff_bwb_85). At every corner it lies within 0.047 dB of the long sweep of the run of commit aaba367, from 0.047 dB below it (ss_www_85) to 0.010 dB above it. It misses the −6 dBm stretch row at 27 of the 35 corners (30 with the hand sizing of commit bae57ce, whose tt figure was −7.58 dBm). The gain that the double-tuned input gives at 12 GHz costs compression, as the architecture notes. The sizing study traded part of it through its compression margin at −6 dBm, at a weight of a quarter (Sizing study, Objective). In the long sweep every corner is 1.9 to 3.7 dB compressed at −2 dBm, its top level. The long sweep stopped on 'timestep too small' at 0 and +2 dBm at two ff corners at −40 °C in the hand sizing's runs, so it ends at −2 dBm. The search has no top level, so a corner whose 1 dB point lay above −2 dBm would take it where the long sweep stopped.
 
 Planted faults
 --------------

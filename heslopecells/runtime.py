@@ -37,7 +37,7 @@ def run_folders(root):
 
 def group(path):
     """spec/BENCH, faults/NAME or the first folder of a run folder's path within its sign-off folder."""
-    parts = path.parts
+    parts = path.parts or (".",)
     return "/".join(parts[:2]) if parts[0] in ("spec", "faults") and len(parts) > 1 else parts[0]
 
 

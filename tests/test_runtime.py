@@ -58,6 +58,14 @@ def test_a_cell_counts_its_own_run_and_those_below(tmp_path):
     assert runtime.bench_seconds(tmp_path) == {"cells": (2, pytest.approx(30.0))}
 
 
+def test_a_run_in_the_sign_off_folder_itself(tmp_path):
+    run_folder(tmp_path, ".", "drc", 12.0)
+    run_folder(tmp_path, "", "top", 6.0)
+    found = runtime.bench_seconds(tmp_path / "top")
+    assert found == {".": (1, pytest.approx(6.0))}
+    assert runtime.bench_seconds(tmp_path)["drc"] == (1, pytest.approx(12.0))
+
+
 def test_a_run_without_its_log_fails(tmp_path):
     run_folder(tmp_path, "spec/sp", "tt", 30.0)
     run_folder(tmp_path, "spec/sp", "ss_www_85", 30.0, log=False)
