@@ -261,7 +261,7 @@ Benchmark
 
 `make bench-sizing` (`heslopecells/sizing/bench.py`) runs the same trials, the netlist's point and three points of a seeded random sampler, at the study's five corners in two ways side by side: the one-run deck of the study, and the same deck split into 35 runs a corner (the op and noise at code 8, an op and an sp at each code, and the transient), each of which loads the models again. Both use seven workers, and both read their figures through the same post steps, which must agree to 1e-6 or the command fails. In the run of commit 966e38a on 8 cores the one-run deck took 60.8 s for 20 ngspice runs (3.95 trials a minute) and the split decks 96.8 s for 700 runs (2.48 trials a minute), a ratio of 1.59, with every figure equal. A run that only starts ngspice and loads the models took 0.30 s here, and one that also solves the operating point 0.56 s. The split decks make 34 more runs a corner, 10 to 19 s of work, which over 20 corner runs on seven workers accounts for the 36 s between the modes.
 
-The unit tests run a short form of the study, three trials at tt and ss_bww_85 with the seed fixed and two workers, twice, and require the same points and the same best trial (test_short_study_finds_the_same_best_trial_twice).
+The unit tests run a short form of the study, three trials at tt with the seed fixed and two workers, twice, and require the same points and the same best trial (test_short_study_finds_the_same_best_trial_twice).
 
 Not searched
 ------------
