@@ -415,7 +415,7 @@ The p1db bench finds the input level at which the gain at 12 GHz and code 8 fall
 
 The long sweep, `benches/p1db_long.sp`, holds every level from −16 to −2 dBm for 100 periods, 1,628 periods in all, and is kept outside CI as the reference that the short form is held to and for a designer (`make p1db-long`, about 160 core-minutes). It gave the figures of the run of commit bf9485e, and on the same netlist the equalizer sign-off run of commit aaba367 gave the three figures in the last row of the table below.
 
-The hold was chosen from a convergence study of the short form (`make p1db-holds`, run of commit 11e3888) at tt, at ss_wbw_m40, the corner of least P1dB, and at ff_bwb_85, the corner of greatest P1dB and an 85 °C corner. The study sets the hold after a 1 dB step, and the first level after the small-signal ones holds 80 periods more. A shorter hold leaves the bias short of its final shift, so the 1 dB point reads high. At 100 periods the short form lies within 0.011 dB of the long sweep at all three corners, and 0.03 to 0.06 dB above its own value at 200 periods, as the long sweep lies above a 200-period sweep.
+The hold was chosen from a convergence study of the short form (`make p1db-holds`, run of commit 11e3888, whose deck differs from the present one only in how a window counts a time point a few fs past its end) at tt, at ss_wbw_m40, the corner of least P1dB, and at ff_bwb_85, the corner of greatest P1dB and an 85 °C corner. The study sets the hold after a 1 dB step, and the first level after the small-signal ones holds 80 periods more. A shorter hold leaves the bias short of its final shift, so the 1 dB point reads high. At 100 periods the short form lies within 0.011 dB of the long sweep at all three corners, and 0.03 to 0.06 dB above its own value at 200 periods, as the long sweep lies above a 200-period sweep.
 
 .. list-table::
    :header-rows: 1
@@ -451,7 +451,7 @@ The hold was chosen from a convergence study of the short form (`make p1db-holds
 
 test_short_form_against_the_long_sweep_at_tt runs both forms at tt and holds them within 0.1 dB of each other. A cubic limiter run through the long sweep and the short form gives −7.421 dBm against the closed form's −7.417 dBm, and through the short form at two other strengths −10.58 dBm (closed form −10.60 dBm, below the search's first level) and −3.52 dBm (−3.51 dBm, 5.5 dB above it), in test_cubic_limiter_through_the_bench. In the run of commit bf9485e the small-signal gain of the long sweep lay 0.015 to 0.060 dB below S21 at 12 GHz from the sp bench at every corner.
 
-In the sign-off run of commit 03403d3 the search took 2 to 5 levels past the small-signal ones, 312 to 696 periods at a corner and 434 on average, against the long sweep's 1,628. ip1db_dbm is −7.10 dBm at tt and runs from −9.67 dBm (ss_wbw_m40) to −4.59 dBm (ff_bwb_85). At every corner it lies within 0.047 dB of the long sweep of the run of commit aaba367, from 0.047 dB below it (ss_www_85) to 0.010 dB above it. It misses the −6 dBm stretch row at 27 of the 35 corners (30 with the hand sizing of commit bae57ce, whose tt figure was −7.58 dBm). The gain that the double-tuned input gives at 12 GHz costs compression, as the architecture notes. The sizing study traded part of it through its compression margin at −6 dBm, at a weight of a quarter (Sizing study, Objective). In the long sweep every corner is 1.9 to 3.7 dB compressed at −2 dBm, its top level. The long sweep stopped on 'timestep too small' at 0 and +2 dBm at two ff corners at −40 °C in the hand sizing's runs, so it ends at −2 dBm. The search has no top level, so a corner whose 1 dB point lay above −2 dBm would take it where the long sweep stopped.
+In the sign-off run of commit 03403d3 the search took 2 to 5 levels past the small-signal ones, 312 to 696 periods at a corner and 434 on average, against the long sweep's 1,628. ip1db_dbm is −7.10 dBm at tt and runs from −9.67 dBm (ss_wbw_m40) to −4.59 dBm (ff_bwb_85). At every corner it lies within 0.047 dB of the long sweep of the run of commit aaba367, from 0.047 dB below it (ss_www_85) to 0.010 dB above it. It misses the −6 dBm stretch row at 27 of the 35 corners (30 with the hand sizing of commit bae57ce, whose tt figure was −7.58 dBm). The gain that the double-tuned input gives at 12 GHz costs compression, as the architecture notes. The sizing study traded part of it through its compression margin at −6 dBm, at a weight of a quarter (Sizing study, Objective). In the long sweep every corner is 1.9 to 3.7 dB compressed at −2 dBm, its top level. The long sweep stopped on 'timestep too small' at 0 and +2 dBm at two ff corners at −40 °C in the hand sizing's runs, so it ends at −2 dBm. The search has no top level below the +10 dBm where its tables end, so a corner whose 1 dB point lay above −2 dBm would take it where the long sweep stopped.
 
 Planted faults
 --------------
