@@ -135,7 +135,7 @@ def test_trim_deck_gives_the_sp_deck_slope_at_every_code(sp_at_tt, tmp_path, cap
     for code in range(16):
         key = f"slope_code{code}_db_per_ghz"
         assert tables["trim"][key] == pytest.approx(tables["sp"][key], abs=1e-4), key
-    # a code's slope is about a thousand times the tolerance, and it rises with the code
+    # a code's slope is about ten thousand times the tolerance, and it rises with the code
     assert 1.0 < tables["trim"]["slope_code0_db_per_ghz"] < tables["trim"]["slope_code15_db_per_ghz"]
 
 
