@@ -8,7 +8,7 @@ SYSTEM_PATH := $(PATH)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup layouts check-layout signoff test unit clean study filter-plots starting-point inductor-model \
-	sizing sizing-plot bench-sizing p1db-long p1db-holds
+	sizing sizing-plot bench-sizing p1db-long p1db-holds bias-spread bias-loop
 
 all: layouts check-layout signoff
 
@@ -67,6 +67,16 @@ p1db-long: $(INSTALLED)
 p1db-holds: $(INSTALLED)
 	signoff sim signoff/equalizer.toml p1db --corner tt,ss_wbw_m40,ff_bwb_85 --at hold=60,80,100,140,200 \
 	  --out build/p1db-holds
+
+# Q1's bias: the mismatch share of each device group (BIAS_GROUPS) at tt and the corner of highest supply,
+# and the bias loop's gain and phase margin at every corner
+BIAS_GROUPS ?= tests/cases/bias_groups.toml
+bias-spread: $(INSTALLED)
+	$(PYTHON) -m heslopecells.analysis.bias_spread cells/equalizer.spice --groups $(BIAS_GROUPS) \
+	  --corners tt,ss_bww_m40 --samples 100
+
+bias-loop: $(INSTALLED)
+	$(PYTHON) -m heslopecells.analysis.bias_loop cells/equalizer.spice
 
 unit: $(INSTALLED)
 	$(PYTHON) -m pytest -q --durations=10 tests

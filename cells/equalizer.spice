@@ -22,14 +22,15 @@
 .param cf_side=14.86u
 .param rsh_l=7.4u tap_side=3.5u
 
-* bias: Nx 1 reference at 1:(2 q1_nx), pushed by 4 x 134 uA from the cascoded pmos mirror
-.param rb_l=3.6u rbref_l=38.65u
-.param rcas_l=11.05u rref_l=42.93u rdrop_l=1.82u
+* bias: the core current held at 50 mV on R_SEN (12 x 20/4 um) by the divider R_T1, R_T2 and the pmos loop,
+* rt1_l by the bias rule of the sizing study; stage-1 drain resistors, output drop, miller side, core bypass units
+.param rb_l=3.6u rt1_l=11.22u rt2_l=128.6u rsen_n=12
+.param rdx_l=232u rdo_l=17u cc_side=42.4u ccore_n=32
 .param ic1_design=10.7m
 
-* slope trim: 0.9 V reference, sense divider on Q2's emitter (code 0 at 0.94 V, 32 mV a code),
+* slope trim: 0.85 V reference, sense divider on Q2's emitter (code 0 at 0.89 V, 32 mV a code),
 * dac chain at 20 uA (10 uA a unit), ota drain resistors, ota tail in dac units
-.param rra_l=123u rrb_l=69u
+.param rra_l=123u rrb_l=63.4u
 .param rs1_l=12.1u rs2_l=271u
 .param rdr_l=270u rdc_l=50u rdg_l=50u
 .param rdl_l=11.4u rdd_l=30.7u
@@ -97,11 +98,11 @@ XMR b2 og VCC VCC sg13_lv_pmos w=40u l=0.5u ng=8 m=1 rfmode=1
 XCB2 b2 VSS cap_cmim w={byp_side} l={byp_side} m=4
 
 * slope trim varactor bank, inversion mode
-XMV x b2 x VCC sg13_lv_pmos w=20u l=0.13u ng=10 m={nvar} rfmode=1
+XMV x b2 x vcore sg13_lv_pmos w=20u l=0.13u ng=10 m={nvar} rfmode=1
 
 * output network
-XLM x VCC VSS inductor2 w={lm_w} s={lm_s} d={lm_d} nr_r={lm_n}
-XRM x VCC VSS rppd w={rm_w} l={rm_l} m={rm_n}
+XLM x vcore VSS inductor2 w={lm_w} s={lm_s} d={lm_d} nr_r={lm_n}
+XRM x vcore VSS rppd w={rm_w} l={rm_l} m={rm_n}
 XCM x RFOUT cap_cmim w={cm_side} l={cm_side} m=2
 XRF RFOUT nf VSS rppd w={rf_w} l={rf_l} m={rf_n}
 XLF nf nfc VSS inductor2 w={lf_w} s={lf_s} d={lf_d} nr_r={lf_n}
@@ -112,18 +113,29 @@ XRSH RFOUT VSS VSS rppd w=1u l={rsh_l}
 XCT8 RFOUT TAP8 cap_cmim w={tap_side} l={tap_side} m=2
 XCT12 RFOUT TAP12 cap_cmim w={tap_side} l={tap_side} m=2
 
-* bias reference, base current compensated by 20 x R_B in its own base
-XQREF bias bref VSS VSS npn13G2 Nx=1
-XRBREF bias bref VSS rppd w=0.5u l={rbref_l}
-XRDROP out1 bias VSS rppd w=1u l={rdrop_l}
+* bias loop: the core current's drop on R_SEN held at the drop of R_T1 by a
+* common-gate pmos comparator; M_O drives Q1's base through R_B
+* sense resistor, core bypass
+XRSEN VCC vcore VSS rppd w=20u l=4u m={rsen_n}
+XCCORE vcore VSS cap_cmim w={byp_side} l={byp_side} m={ccore_n}
 
-* cascoded pmos mirror, 1:4, self-biased cascode
-XM1 m_in in VCC VCC sg13_lv_pmos w=40u l=0.5u ng=8 m=1
-XC1 in vb m_in VCC sg13_lv_pmos w=40u l=0.5u ng=8 m=1
-XM2 m_out in VCC VCC sg13_lv_pmos w=40u l=0.5u ng=8 m=4
-XC2 out1 vb m_out VCC sg13_lv_pmos w=40u l=0.5u ng=8 m=4
-XRCAS in vb VSS rppd w=1u l={rcas_l}
-XRREF vb VSS VSS rppd w=1u l={rref_l}
+* reference divider
+XRT1 VCC vrefh VSS rppd w=10u l={rt1_l}
+XRT2 vrefh VSS VSS rppd w=2u l={rt2_l}
+
+* comparator, sinks in dac units, drain resistors
+XMPA lgp lgp vcore VCC sg13_lv_pmos w=20u l=2u ng=4 m=2
+XMPB lob lgp vrefh VCC sg13_lv_pmos w=20u l=2u ng=4 m=2
+XRDA lgp lna VSS rppd w=1u l={rdx_l}
+XRDB lob lnb VSS rppd w=1u l={rdx_l}
+XMNA lna din VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=4
+XMNB lnb din VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=4
+
+* output stage, miller capacitor, pull-down
+XMO lod lob VCC VCC sg13_lv_pmos w=40u l=0.5u ng=8 m=2
+XCC lod lob cap_cmim w={cc_side} l={cc_side} m=2
+XRDO lod bias VSS rppd w=1u l={rdo_l}
+XMPD bias din VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=10
 
 * supply bypass
 XCVCC VCC VSS cap_cmim w={byp_side} l={byp_side} m=4

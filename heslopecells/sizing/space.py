@@ -31,13 +31,14 @@ LEAST_RESONANCE_HZ = 20e9
 TURNS = {"lch": (2, 3), "lb": (2, 3), "lm": (1, 2), "lf": (2, 3)}
 WIDTHS = (4.0, 6.0, 8.0)
 
-# bias values of the hand sizing at 145 uA of mirror current, scaled by the rules
-HAND_MIRROR_UA = 145.0
-HAND_R_CAS = 2.70e3
-HAND_R_REF = 10.3e3
-HAND_R_DROP = 499.0
-R_B = 1.0e3
-MIRROR_RATIO = 4
+# bias loop: R_SEN of 12 rppd 20 x 4 um, R_T2 of one rppd 2 x 128.6 um, and the drop on R_T1 that centres
+# I_C1's corner spread at 10.7 mA (the comparator's current in the divider adds the rest)
+VCC = 2.5
+SENSE = (20.0, 4.0, 12)
+DIVIDER_LOW = (2.0, 128.6)
+DIVIDER_TOP_W = 10.0
+HAND_IC1_MA = 10.7
+HAND_DIVIDER_MV = 43.90
 CIN_RESONANCE_HZ = 6.50e9
 
 PARAM_LINE = re.compile(r"^\.param\s", re.I)
@@ -211,14 +212,20 @@ def values(point):
     found["cm_side"] = cmim_side(point["c_m_ff"] * 1e-15) * 1e-6
     found["cf_side"] = cmim_side(point["c_f_ff"] * 1e-15) * 1e-6
 
-    # bias: Q_REF (one emitter) at 1/(2 q1_nx) of I_C1, pushed by the 1:4 mirror
-    mirror_ua = point["ic1_ma"] * 1e3 / (2 * point["q1_nx"] * MIRROR_RATIO)
-    scale = HAND_MIRROR_UA / mirror_ua
-    found["rcas_l"] = rppd_length(HAND_R_CAS * scale, 1.0) * 1e-6
-    found["rref_l"] = rppd_length(HAND_R_REF * scale, 1.0) * 1e-6
-    found["rdrop_l"] = rppd_length(HAND_R_DROP * scale, 1.0) * 1e-6
-    found["rbref_l"] = rppd_length(2 * point["q1_nx"] * R_B, 0.5) * 1e-6
+    # bias: R_T1's drop follows I_C1 on R_SEN
+    found["rt1_l"] = rppd_length(divider_top_ohm(point["ic1_ma"]), DIVIDER_TOP_W) * 1e-6
     return found
+
+
+def sense_ohm():
+    w, l, m = SENSE
+    return rppd_array.segment_ohm(w, l) / m
+
+
+def divider_top_ohm(ic1_ma):
+    """R_T1 whose share of VCC is the hand drop plus the change of I_C1's drop on R_SEN."""
+    drop_v = (HAND_DIVIDER_MV + (ic1_ma - HAND_IC1_MA) * sense_ohm()) * 1e-3
+    return rppd_array.segment_ohm(*DIVIDER_LOW) * drop_v / (VCC - drop_v)
 
 
 LENGTHS = ("_l", "_w", "_s", "_d", "_side")
