@@ -8,7 +8,7 @@ SYSTEM_PATH := $(PATH)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup layouts check-layout signoff test unit clean study filter-plots starting-point inductor-model \
-	sizing sizing-plot bench-sizing p1db-long p1db-holds bias-spread bias-loop
+	sizing sizing-plot bench-sizing p1db-long p1db-holds p1db-cw bias-spread bias-loop
 
 all: layouts check-layout signoff
 
@@ -77,6 +77,12 @@ bias-spread: $(INSTALLED)
 
 bias-loop: $(INSTALLED)
 	$(PYTHON) -m heslopecells.analysis.bias_loop cells/equalizer.spice
+	$(PYTHON) -m heslopecells.analysis.bias_loop cells/equalizer.spice --transient --corners tt,ss_wbb_m40 \
+	  --run build/bias_loop_transient
+
+# one level held 4,000 periods, until the bias loop settles, at levels about the 1 dB point (about 120 core-minutes)
+p1db-cw: $(INSTALLED)
+	signoff sim benches/p1db_cw.toml p1db_cw --corner tt,ss_wbw_m40 --at lev=-30,-16,-13,-12 --out build/p1db-cw
 
 unit: $(INSTALLED)
 	$(PYTHON) -m pytest -q --durations=10 tests

@@ -2,7 +2,7 @@ equalizer 1 dB compression at 12 GHz, short form
 * one transient at code 8, a 50 ohm source into RFIN and 50 ohm on RFOUT; the simulator stops at the end of each
 * level and the emf steps to the next just after a zero crossing, so that the bias carries over as in a CW power
 * sweep, and the last 4 periods of each level give the output fundamental
-* after three small-signal levels a search holds whole dBm levels from -9 dBm until two levels 1 dB apart, each
+* after three small-signal levels a search holds whole dBm levels from -12 dBm until two levels 1 dB apart, each
 * reached from below, bracket the 1 dB point, and writes the small-signal levels and that pair to p1db_sweep.txt
 * for the post step; p1db_long.sp holds every level from -16 to -2 dBm
 * Q1's base bias settles with a time constant of about 40 periods, so a level holds 100 periods after a 1 dB step,
@@ -50,13 +50,13 @@ Rtap12 tap12 0 1meg
 * d ln(compression)/d level, until two levels give it
 compose small values (-30) (-29) (-28)
 compose smallhold values 16 8 8
-let start = -9
+let start = -12
 let hold = @vhold[dc]
 let holdfirst = hold + 80
 let holdjump = 40
 let kfirst = 0.3
 let jumpmost = 4
-let most = 12
+let most = 16
 let per = 1/12e9
 let nmeas = 4
 let h = per/64

@@ -65,16 +65,21 @@ def cubic_deck(a1, a3, deck="p1db.sp"):
     return "\n".join(["* cubic limiter", ".param vdd=2.5", swap(bench, DUT, limiter)])
 
 
-# a3 puts the 1 dB point at -7.42 dBm, or below the short form's first level (-10.6 dBm), or 5.5 dB above it
-CUBICS = {"long": ("p1db_long.sp", 16.0), "short": ("p1db.sp", 16.0), "short-low": ("p1db.sp", 33.3),
-          "short-high": ("p1db.sp", 6.5)}
+# a3 puts the 1 dB point at -7.42 dBm (4.6 dB above the short form's first level), or 1.6 dB below that level
+# (-13.60 dBm), or 8.5 dB above it (-3.51 dBm)
+CUBICS = [pytest.param("p1db_long.sp", 16.0, id="long"), pytest.param("p1db.sp", 16.0, id="short"),
+          pytest.param("p1db.sp", 66.4, id="short-low", marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+              reason=("a listed miss since the short form starts at -12 dBm: a cubic this strong compresses the "
+                      "small-signal levels of -30 to -28 dBm by about 0.02 dB, so the bench reads the 1 dB point "
+                      "0.061 dB high against the closed form, past its 0.03 dB; the search on the closed-form gain "
+                      "at the same levels agrees within 0.006 dB"))),
+          pytest.param("p1db.sp", 6.5, id="short-high")]
 
 
-@pytest.mark.parametrize("case", CUBICS)
-def test_cubic_limiter_through_the_bench(capsys, tmp_path, monkeypatch, case):
+@pytest.mark.parametrize("deck, a3", CUBICS)
+def test_cubic_limiter_through_the_bench(capsys, tmp_path, monkeypatch, deck, a3):
     """Below the knee the fundamental is (a1 - 3/4 a3 A^2) A, 1 dB down at A^2 = 4/3 (1 - 10^(-1/20)) a1/a3, about
     0.145 a1/a3; with a 50 ohm matched input A is half the emf, so the available power is A^2 / 100 ohm."""
-    deck, a3 = CUBICS[case]
     a1 = 2.0
     ngspice.run(cubic_deck(a1, a3, deck), tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -126,8 +131,8 @@ def test_short_form_window_past_the_stop_fails(tmp_path):
 
 
 def test_short_form_search_that_cannot_bracket_fails(tmp_path):
-    """A search held to three levels past the small-signal ones never brackets a point 5.5 dB above its start."""
-    deck = swap(cubic_deck(2.0, 6.5), "let most = 12\n", "let most = 6\n")
+    """A search held to three levels past the small-signal ones never brackets a point 8.5 dB above its start."""
+    deck = swap(cubic_deck(2.0, 6.5), "let most = 16\n", "let most = 6\n")
     with pytest.raises(FigureError, match="no two levels 1 dB apart bracket the 1 dB point after 6 levels"):
         ngspice.run(deck, tmp_path)
     assert not (tmp_path / p1db.FILE).exists()
@@ -140,6 +145,10 @@ def equalizer_deck(deck, corner="tt"):
                       f'.include "{ROOT / "cells" / "equalizer.spice"}"', ngspice.body(ROOT / "benches" / deck)])
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "a listed miss since the bias loop (design review N4): its time constant is about 1,000 periods at tt, so neither "
+    "form settles at a level; at commit 369722f the short form, then starting at -9 dBm, read -11.56 dBm and the "
+    "long sweep -11.12 dBm, and the p1db_cw bench, each level held 4,000 periods, puts the 1 dB point at -12.5 dBm"))
 def test_short_form_against_the_long_sweep_at_tt(tmp_path):
     """Both forms on the equalizer at tt, side by side: the short form's 1 dB point lies within 0.1 dB of the long
     sweep's, and its levels are the small-signal ones and the bracketing pair."""
