@@ -28,9 +28,9 @@ First review
      - Q1 bias cannot be built and depends on β
      - An nmos mirror cannot push current into a grounded npn diode, and 1:16 onto Nx = 8 needs half an emitter. β runs from about 220 to 1900, so a 2 kΩ to 4.5 kΩ base feed moves I_C1 from 5.3 mA (wcs, 85 °C) to 8.7 mA (bcs, −40 °C), or draws 17.5 mA at the cold bcs corners if sized at tt.
      - high
-     - An Nx = 1 reference at 1:8 with 8 · R_B in its base lead, or an active loop on the core current. The reference is pushed from VCC by a cascoded sg13_lv pmos mirror.
-     - The op bench prints ic1_error_pct against the design value and ivcc_ma at every corner and sample. On the sized netlist (run of commit bf9485e, design value 10.7 mA) the supply current is at most 13.67 mA (ff_bwb_m40) and 13.43 mA over 40 samples, under the 16 mA row, but I_C1 runs from −15.9 % (ss_wbw_85) to +16.0 % (ff_bbb_m40) over the corners and from −16.5 % to +15.2 % (σ 8.3 %) over the samples. The hand sizing (run of commit bae57ce, 11.6 mA) gave −16.5 % to +15.2 % and −16.9 % to +14.0 %. The rppd reference resistor sets the corner spread and the kit's 10 % area spread of the one-emitter reference the sample spread.
-     - Equalizer schematic (Nx = 1 reference at 1:20 with 20 R_B in its base, cascoded pmos mirror) and op bench. Not met: held by review:R2, with equalizer:spec:supply_current until the layout exists.
+     - An Nx = 1 reference at 1:8 with 8 · R_B in its base lead, or an active loop on the core current. The reference is pushed from VCC by a cascoded sg13_lv pmos mirror. The reference at 1:20 was built first; since commit 369722f a loop on the core current holds I_C1 (Equalizer, Bias).
+     - The op bench prints ic1_error_pct against the design value and ivcc_ma at every corner and sample. With the reference (run of commit bf9485e) I_C1 ran from −15.9 % to +16.0 % over the corners and −16.5 % to +15.2 % (σ 8.3 %) over the samples at tt, and a 300-sample draw at ff_bwb_m40 (commit 8d42c84) reached 18.14 mA of supply, 10 samples over 16 mA. The mismatch share study put 70 % of the sample variance on the reference's one instance and 30 % on Q1's two, because the kit draws each npn13G2's area with a 10 % sigma whatever its emitter count. With the loop (run of commit 369722f) I_C1 runs from −11.37 % (ff_www_85) to +11.22 % (ss_bwb_m40) over the corners, from −3.67 % to +0.56 % (σ 0.97 %) over 40 samples at tt and from +8.51 % to +13.28 % at ss_bww_m40, the corner of highest supply, where the supply current is at most 12.94 mA. The rppd sheet corner of the sense resistor alone spans −8.8 % to +10.9 %, the floor of any bias referred to an rppd resistor.
+     - Equalizer schematic (bias loop on the core current) and op bench, with rows of the project's own for I_C1 over 40 samples at tt and for I_C1 and the supply over 40 samples at ss_bww_m40. Not met: ±10 % at every corner and at ss_bww_m40 is out of reach of an rppd-referenced bias, by about 1.4 % and 3.3 %; held by review:R2 and equalizer:spec:ic1_error_mc_ss_bww_m40, with equalizer:spec:supply_current until the layout exists.
    * - R3
      - Cascode base voltage has no authority over the slope
      - V_B2 from 1.95 V to 2.25 V changes the 12 to 8 GHz gain difference by 0.01 dB (0.002 dB/GHz) at −40, 27 and 85 °C, because C_JC is flat (mc = 0.12) and f_T moves by 1 %. The slope search would read the same at all 16 codes.
@@ -184,7 +184,7 @@ The slope trim section of the architecture was rewritten after R3, and the desig
 Findings of the probes
 ----------------------
 
-Two findings came from the probes of the fixes on a tt test schematic (Design review of the architecture, Findings of the probes).
+Two findings came from the probes of the fixes on a tt test schematic (Design review of the architecture, Findings of the probes). N3 came from a 300-sample draw of the op bench on the sized schematic (Design review of the architecture, N3), and N4 from the bias loop that repairs it.
 
 .. list-table::
    :header-rows: 1
@@ -206,6 +206,16 @@ Two findings came from the probes of the fixes on a tt test schematic (Design re
      - A lossless double-tuned match with L_CH on the source side of L_B.
      - In the run of commit bae57ce NF at 12 GHz is at most 2.63 dB (ff_bww_85, an 85 °C corner) over the 35 corners and 1.70 dB over the 40 samples. Held by equalizer:spec:nf_12g until the layout exists.
 
+   * - N3
+     - The supply row fails under mismatch at the cold fast corner
+     - The specification samples mismatch at tt only. A 300-sample draw of the op bench on the sized schematic at ff_bwb_m40 (commit 8d42c84) gave a supply current of 10.91 to 18.14 mA, 10 samples over 16 mA, and I_C1 from −9.7 % to +57.9 % of its design value, where tt stayed under 14.7 mA.
+     - A loop on the core current in place of the one-emitter reference (Equalizer, Bias), and rows of the project's own for I_C1 over 40 samples at tt and for I_C1 and the supply over 40 samples at ss_bww_m40, the corner of highest supply current with the loop.
+     - In the run of commit 369722f the supply current is at most 12.71 mA over the corners and 12.94 mA over 40 samples at ss_bww_m40, and I_C1 runs from −3.67 % to +0.56 % over 40 samples at tt. I_C1 at ss_bww_m40 runs from +8.51 % to +13.28 %, a listed miss held by equalizer:spec:ic1_error_mc_ss_bww_m40 (design review R2).
+   * - N4
+     - The bias loop takes Q1's self-bias away under drive
+     - A loop that holds the average core current holds it under drive as well, where the former reference held Q1's base voltage and let the rectified drive raise the current. The p1db_cw bench, one level held 4,000 periods, at tt: with the reference bias (cell of commit e54189b) the supply current rises from 11.67 to 19.10 mA at −7 dBm and the 1 dB point is at −7.1 dBm; with the loop (cell of commit 369722f) the supply stays at 11.3 to 11.7 mA and the 1 dB point falls to −12.5 dBm; at ss_wbw_m40, the corner of least P1dB, it falls from −9.65 to −13.1 dBm. The p1db bench's short form assumed a bias that settles in about 40 periods, where the loop's time constant is 400 to 2,700 periods, so its figure now reads a state part way to the CW one.
+     - Not fixed. A bias that keeps the loop's accuracy and gives the drive's rectification back, such as an adaptive term from an envelope detector in the loop's reference or a correction loop of low gain around a voltage reference, is not built. P1dB is a stretch row and was missed before, by up to 3.65 dB.
+     - The p1db_cw bench (`make p1db-cw`) at tt and ss_wbw_m40 in the Equalizer document (P1dB). test_short_form_against_the_long_sweep_at_tt is a listed miss since commit 369722f.
 
 Layout and extraction review
 ----------------------------

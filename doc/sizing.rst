@@ -20,7 +20,7 @@ Search space
      - Q2
    * - ic1_ma
      - 10.5 to 12.5 mA in 0.1 mA steps
-     - Q1's design collector current, set by the bias reference
+     - Q1's design collector current, set by the bias loop
    * - r_f
      - 20 to 32 Ω, log scale
      - parallel rppd segments w 4 µm, at least two, as many as the kit's least length needs
@@ -68,8 +68,7 @@ The turns offered are 2 and 3 for L_CH, L_B and L_F and 1 and 2 for L_M, at widt
 The other sizes follow from the point by these rules.
 
 * C_IN resonates with L_CH (its model's inductance at 10 GHz) at 6.50 GHz, as in the hand sizing.
-* Q_REF keeps one emitter, so the reference current is I_C1 / (2 q1_nx), and R_BREF is 2 q1_nx times R_B (1 kΩ).
-* The pmos mirror's input current is a quarter of the reference current. R_CAS, R_REF and R_DROP scale inversely with it from their hand values at 145 µA (2.70 kΩ, 10.3 kΩ and 499 Ω), which holds the cascode 0.39 V below the mirror's input.
+* The bias loop holds the core current's drop on R_SEN (4.62 Ω) at R_T1's share of VCC. R_T1 gives 43.90 mV at an I_C1 of 10.7 mA, the drop that centres I_C1's corner spread there (Equalizer, Bias), and its drop follows I_C1 by R_SEN, 4.62 mV a milliampere, over R_T2 (16.7 kΩ). R_SEN, R_T2 and the loop's other elements keep their hand sizes. Until commit 369722f, Q_REF kept one emitter at I_C1 / (2 q1_nx) with R_BREF = 2 q1_nx R_B, and R_CAS, R_REF and R_DROP of the pmos mirror scaled with its current; the study's run of commit 475ffd5 used those rules.
 * Resistor lengths and capacitor sides are rounded to 0.01 µm. A size under the kit's least rppd length or cmim side fails the trial's rules.
 
 Trials
@@ -137,7 +136,7 @@ Results
 
 The accepted point, trial 126, lowers I_C1 from 11.6 to 10.7 mA, raises L_B from 1.24 to 1.44 nH (d 130 to 145 µm) and C_M from 204 to 217 fF, and moves R_M (82.3 to 79.1 Ω), R_F (25.0 to 21.8 Ω, now three segments), L_M (d 124 to 123 µm) and L_F (d 130 to 132 µm). It keeps both emitter counts at ten. The three new inductor sets are drawn and checked in the primitives sign-off. The Q rows of the two two-turn sets, with the d 140 set's, are unmet in its run of commit 59347b0 and stand in `signoff/pending` (Primitives, Inductor).
 
-The table gives the worst figure of each row at the 35 corners before (the hand sizing, equalizer sign-off run of commit bae57ce) and after (the sized netlist, equalizer sign-off run of commit bf9485e), and the normalised margins of the objective at the 35 corners from the judging stage of the study's run. The p1db margin is that of the compression at −6 dBm.
+The table gives the worst figure of each row at the 35 corners before (the hand sizing, equalizer sign-off run of commit bae57ce) and after (the sized netlist, equalizer sign-off run of commit bf9485e), the worst figure of the same point with the bias loop in place of the reference bias (equalizer sign-off run of commit 369722f; the p1db figure from the run of commit a75fb1b), and the normalised margins of the objective at the 35 corners from the judging stage of the study's run. The p1db margin is that of the compression at −6 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -146,88 +145,104 @@ The table gives the worst figure of each row at the 35 corners before (the hand 
      - Limit
      - Hand sizing, worst at 35 corners
      - Sized, worst at 35 corners
+     - Sized, bias loop, worst at 35 corners
      - Margin before
      - Margin after
    * - s21_12g
      - at least 8 dB
      - 9.46 dB (ff_bbw_85)
      - 9.39 dB (ff_bbw_85)
+     - 9.18 dB (ff_bbw_85)
      - +0.729
      - +0.697
    * - slope
      - at least 0.7 dB/GHz
      - 1.038 dB/GHz (ff_bww_85)
      - 0.869 dB/GHz (ff_bww_85)
+     - 0.981 dB/GHz (ff_bww_85)
      - +1.693
      - +0.843
    * - s11
      - at most −10 dB
      - −12.79 dB (ss_bwb_m40)
      - −12.37 dB (ff_www_85)
+     - −12.33 dB (ff_www_85)
      - +0.936
      - +0.790
    * - s22
      - at most −10 dB
      - −12.88 dB (ff_bbw_85)
      - −12.85 dB (ff_bbw_85)
+     - −12.51 dB (ff_bbw_85)
      - +0.961
      - +0.951
    * - nf_12g
      - at most 4.5 dB
      - 2.63 dB (ff_bww_85)
      - 2.76 dB (ff_bww_85)
+     - 2.78 dB (ss_bww_85)
      - +1.874
      - +1.736
    * - mu
      - at least 1.001
      - 1.048 (ss_wbw_85)
      - 1.048 (ss_wbw_85)
+     - 1.048 (ff_wbb_85)
      - +0.937
      - +0.936
    * - supply_current
      - at most 16 mA
      - 14.67 mA (ff_bwb_m40)
      - 13.67 mA (ff_bwb_m40)
+     - 12.71 mA (ss_bww_m40)
      - +0.660
      - +1.167
    * - vce
      - at most 1.6 V
      - 1.569 V (ss_bww_85)
      - 1.564 V (ss_bww_85)
+     - 1.570 V (ss_bww_85)
      - +0.624
      - +0.714
    * - lv_voltage
      - at most 1.32 V
      - 1.236 V (ss_bww_m40)
      - 1.221 V (ss_bww_m40)
+     - 1.200 V (every corner)
      - +1.681
      - +1.974
    * - slope at code 15
      - at least 0.9 dB/GHz
      - 1.332 dB/GHz (ff_bww_85)
      - 1.142 dB/GHz (ff_bww_85)
+     - 1.242 dB/GHz (ff_bww_85)
      - +2.160
      - +1.209
    * - smallest trim step
      - more than 0
      - 0.0033 dB/GHz (ss_bwb_m40)
      - 0.0034 dB/GHz (ss_bwb_m40)
+     - 0.0033 dB/GHz (ss_bbw_m40)
      - +0.662
      - +0.681
    * - trim_span (stretch)
      - at least 0.3 dB/GHz
      - 0.349 dB/GHz (ss_bww_m40)
      - 0.330 dB/GHz (ss_bww_m40)
+     - 0.310 dB/GHz (ss_bww_m40)
      - +0.488
      - +0.304
    * - p1db (stretch)
      - at least −6 dBm
      - −9.73 dBm (ss_wbw_m40)
      - −9.65 dBm (ss_wbw_m40)
+     - −11.79 dBm (ff_wbw_m40), short form; −13.1 dBm CW at ss_wbw_m40
      - −0.862
      - −0.642
 
 The worst binding margin rose from 0.624 (vce at ss_bww_85) to 0.681 (the smallest trim step at ss_bwb_m40), and the score at the 35 corners from 0.452 to 0.564. The study bought supply current, vce, lv_voltage and compression with slope, whose worst corner fell from 1.038 to 0.869 dB/GHz but stays 0.17 dB/GHz above its row, and with trim span, which stays above its stretch row at every corner. s21_12g, s11 and nf_12g lost a little at their worst corners. The P1dB stretch row is still missed at 27 corners, by up to 3.65 dB. Every binding row is met on the schematic at the 35 corners and over the 40 samples, and C_M at a quarter fails s21_12g, s22 and their mismatch rows, as on the hand sizing (Equalizer, Planted faults).
+
+With the bias loop in place of the reference bias (run of commit 369722f), the accepted point, judged again at the 35 corners and over the 40 samples, meets every binding row. S21 at 12 GHz loses 0.21 dB at its worst corner and the slope gains 0.11 dB/GHz there, through L_M's return by C_CORE (Equalizer, Bias), and the trim span falls to 0.310 dB/GHz, 0.010 dB/GHz above its stretch row. The study's compression margin came from a 104-period transient at −6 dBm, which the loop's time constant of 400 to 2,700 periods no longer lets settle, so a new run of the study would not see the loop's cost in compression (design review N4).
 
 Runs
 ----
@@ -270,6 +285,7 @@ The study leaves these sizes as the hand sizing set them.
 
 * The trim: the varactor bank's unit count and size, the reference and sense dividers that set the window of V_CE2, the DAC's unit current and the OTA. The vce margin at code 0 and the smallest trim step at the top codes are set there, so they bound the score wherever the searched sizes leave the other rows above them.
 * L_E (one turn of 6 µm, d 40 µm), the bias and supply bypass capacitors, C_B2, R_B, R_SH and the detector taps.
+* The bias loop's elements but R_T1: R_SEN, C_CORE, R_T2, the comparator, C_C and the output stage.
 * The spacing s of every inductor (2.1 µm, the kit's least).
 * The mismatch samples and the other 30 corners, which only the judging of the best trials and the sign-off see.
 * Input P1dB itself. The compression at −6 dBm stands in for it at the study's corners.
