@@ -11,10 +11,10 @@ at 1 Hz, far below the dominant pole, so its first point gives the DC loop gain.
 The break is not placed at M_O's gate, because C_C spans it. The gate wire then carries the local loop of M_O, C_C
 and R_DO as well, whose gain of about gm R_DO (1.7 mS into 4.4 kohm at tt, 17 dB) lasts from 20 MHz to a few hundred
 MHz and hides the bias loop's own crossing. A gate is a capacitive load, and the gate's 0.26 pF at tt is only a
-tenth of the draft's C_C of 2.7 pF (cc_side 30 um), but leaving it off is no small error there. With that C_C, a break by a
-1 GH inductor and a 1 F capacitor reads |T| of 3 dB at 10 GHz and finds no unity crossing in the sweep, where the
-double injection at the same wire crosses at 0.8 GHz. Voltage injection alone at lod is no better, since neither
-side is of high impedance against the other (at tt it reads 18 dB high at 1 kHz)."""
+tenth of the draft's C_C of 2.7 pF (cc_side 30 um), but leaving it off is no small error there. With that C_C, a
+break by a 1 GH inductor and a 1 F capacitor reads |T| of 3 dB at 10 GHz and finds no unity crossing in the sweep,
+where the double injection at the same wire crosses at 0.8 GHz. Voltage injection alone at lod is no better, since
+neither side is of high impedance against the other (at tt it reads 18 dB high at 1 kHz)."""
 import argparse
 import concurrent.futures
 import math
@@ -96,17 +96,9 @@ def broken(text, instance, pin, net):
     return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
 
 
-def header(corner):
-    """Model, temperature and supply lines of a corner."""
-    if odd := [key for key in ("res", "cap", "hbt") if corner[key] not in trial.SPLITS]:
-        raise FigureError(f"{', '.join(odd)} corner is none of {', '.join(trial.SPLITS)}")
-    return [*ngspice.models(trial.MODEL_PARTS, corner["process"], corner["res"], corner["cap"], corner["hbt"]),
-            f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
-
-
 def deck(title, corner, netlist, supply, control):
     return "\n".join([f"* {title} at {corner['process']}, {corner['temp']:g} C, {corner['vdd']:g} V, res "
-                      f"{corner['res']}, cap {corner['cap']}, hbt {corner['hbt']}", *header(corner),
+                      f"{corner['res']}, cap {corner['cap']}, hbt {corner['hbt']}", *trial.header(corner),
                       f'.include "{INDUCTORS}"', f'.include "{netlist}"', "", supply, SURROUNDINGS, "",
                       ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc"])
 

@@ -144,19 +144,9 @@ def read_groups(path, text, cell=CELL):
 
 # runs
 
-def header(corner):
-    """Mismatch model, bond pad, temperature and supply lines of a corner."""
-    if odd := [key for key in ("res", "cap", "hbt") if corner[key] not in trial.SPLITS]:
-        raise FigureError(f"{', '.join(odd)} corner is none of {', '.join(trial.SPLITS)}")
-    lines = ngspice.models(trial.MODEL_PARTS, corner["process"], corner["res"], corner["cap"], corner["hbt"],
-                           mismatch=True)
-    folder = kit.root() / "libs.tech" / "ngspice" / "models"
-    return lines + [f".include {folder}/sg13g2_bondpad.lib", f".temp {corner['temp']:g}",
-                    f".param vdd={corner['vdd']:g}"]
-
-
 def deck(name, corner, netlist, seed):
-    return "\n".join([f"* bias spread at {name}, seed {seed}", *header(corner), f".option seed={seed}",
+    return "\n".join([f"* bias spread at {name}, seed {seed}", *trial.header(corner, mismatch=True),
+                      f".option seed={seed}",
                       f'.include "{INDUCTORS}"', f'.include "{Path(netlist).resolve()}"', ngspice.body(BENCH)])
 
 

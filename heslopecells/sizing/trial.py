@@ -47,14 +47,16 @@ def row_level(path=LIMITS):
     return stretch["p1db"][2]
 
 
-def header(corner, level):
-    """Model, temperature and supply lines of a corner, as signoff writes them, and the transient's level."""
+def header(corner, level=None, mismatch=False):
+    """Model, temperature and supply lines of a corner, as signoff writes them, the kit's mismatch sections if asked
+    for, and the transient's level if given."""
     if odd := [key for key in ("res", "cap", "hbt") if corner[key] not in SPLITS]:
         raise FigureError(f"{', '.join(odd)} corner is none of {', '.join(SPLITS)}")
-    lines = ngspice.models(MODEL_PARTS, corner["process"], corner["res"], corner["cap"], corner["hbt"])
+    lines = ngspice.models(MODEL_PARTS, corner["process"], corner["res"], corner["cap"], corner["hbt"],
+                           mismatch=mismatch)
     folder = kit.root() / "libs.tech" / "ngspice" / "models"
-    return lines + [f".include {folder}/sg13g2_bondpad.lib", f".temp {corner['temp']:g}",
-                    f".param vdd={corner['vdd']:g}", f".param prow={level:g}"]
+    lines += [f".include {folder}/sg13g2_bondpad.lib", f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
+    return lines + ([f".param prow={level:g}"] if level is not None else [])
 
 
 
