@@ -80,7 +80,7 @@ bias-loop: $(INSTALLED)
 	$(PYTHON) -m heslopecells.analysis.bias_loop cells/equalizer.spice --transient --corners tt,ss_wbb_m40 \
 	  --run build/bias_loop_transient
 
-# one level held 4,000 periods, until the bias loop settles, at levels about the 1 dB point (about 120 core-minutes)
+# one level held 4,000 periods, until the bias loop settles, at levels about the 1 dB point (about 100 core-minutes)
 p1db-cw: $(INSTALLED)
 	signoff sim benches/p1db_cw.toml p1db_cw --corner tt,ss_wbw_m40 --at lev=-30,-16,-13,-12 --out build/p1db-cw
 

@@ -29,7 +29,7 @@ The equalizer's schematic is `cells/equalizer.spice`, a flat subcircuit of kit d
 | p1db | `benches/p1db.sp` | `heslopecells/sim/p1db.py` | ip1db_dbm, gain_ss_db and op1db_dbm at 12 GHz and code 8, from three small-signal levels and the two levels 1 dB apart that a search in one transient finds either side of the 1 dB point |
 | soa | | `heslopecells/sim/soa.py` | vce_max_v and lv_max_v over every device the netlist holds, the worst over codes 0 to 15 |
 
-The sp deck steps TRIM[3:0] through the 16 codes with `alter` and writes one Touchstone file a code, from 0.1 to 40 GHz, for the sp post step. The trim deck does the same at 8, 10 and 12 GHz only. The p1db bench's long sweep, every level from −16 to −2 dBm, is `benches/p1db_long.sp`, run at every corner by `make p1db-long` (`benches/p1db_long.toml`) outside CI. `python -m heslopecells.sim.varactor` prints C and Q at 12 GHz of one unit of the trim varactor bank at a given V_GS.
+The sp deck steps TRIM[3:0] through the 16 codes with `alter` and writes one Touchstone file a code, from 0.1 to 40 GHz, for the sp post step. The trim deck does the same at 8, 10 and 12 GHz only. The p1db bench's long sweep, every level from −16 to −2 dBm, is `benches/p1db_long.sp`, run at every corner by `make p1db-long` (`benches/p1db_long.toml`) outside CI. The bias loop settles over 400 to 2,700 periods, where the short form holds about 100 a level, so `benches/p1db_cw.sp` holds one level 4,000 periods for the CW figure, at tt and ss_wbw_m40 by `make p1db-cw` (`benches/p1db_cw.toml`), outside CI (Equalizer, P1dB). `python -m heslopecells.sim.varactor` prints C and Q at 12 GHz of one unit of the trim varactor bank at a given V_GS.
 
 Every bench loads TAP8 and TAP12 with half of the 27 fF detector budget each. The planted faults of the equalizer are patches in `tests/faults/`.
 
@@ -46,6 +46,8 @@ The output network study derives the equations of filter (d), compares the four 
 | `heslopecells/sim/twoport.py` | slope, worst match, bow and mu of a scikit-rf two-port |
 
 `make study` reruns the study. It rewrites `doc/filters.png`, `doc/starting_point.png` and the two starting points in `cells/` (`equalizer_start.param` in the paper form, `equalizer_start_notch.param` in the notch form), which are committed with their generator.
+
+Q1's bias loop has two studies of its own, described in the Equalizer document (Bias). `make bias-spread` (`heslopecells/analysis/bias_spread.py`) draws the kit's mismatch on one group of devices at a time (`tests/cases/bias_groups.toml`) and gives each group's share of the spread of I_C1, and `make bias-loop` (`heslopecells/analysis/bias_loop.py`) gives the loop gain, unity-gain frequency and margins at every corner by a double injection, and the start-up and a supply step in time.
 
 `python -m heslopecells.analysis.inductor_loss` estimates the oxide and substrate loss of the two-turn inductor sets with one end grounded, by a hand sum over the drawn path and an axisymmetric field solve of the winding over the silicon, beside the model's own branch. Its figures and findings are in the Primitives document (Inductor, Oxide and substrate loss).
 
@@ -76,6 +78,9 @@ The machine must have ngspice, KLayout, Magic, Netgen, Python 3.11 with its venv
 | `make sizing` | reruns the sizing study and writes its accepted point into the equalizer's `.param` lines |
 | `make p1db-long` | runs the p1db bench's long sweep at every corner, about 160 core-minutes |
 | `make p1db-holds` | reruns the convergence study of the p1db bench's hold at three corners |
+| `make p1db-cw` | holds levels about the 1 dB point 4,000 periods each at tt and ss_wbw_m40, about 100 core-minutes |
+| `make bias-spread` | the mismatch share study of Q1's bias at tt and ss_bww_m40, 100 samples a group |
+| `make bias-loop` | the bias loop's gain and margins at every corner, and its start-up and supply step |
 
 ## Sign-off
 
@@ -87,7 +92,7 @@ The specification's limits are the locked files `signoff/equalizer.limits.toml` 
 
 CI must end within 60 minutes on a machine that may have only 2 cores, so `make test` has about 120 core-minutes. `make test` runs the unit tests beside the sign-off, so that neither core waits. `python -m heslopecells.runtime build/signoff/equalizer build/signoff/primitives` sums each bench's and each fault's runs from the sign-off's folders, a run lasting from the first file written in its folder to the last. Each run is one thread, so the sum is core time when no run waits for a core, and it reads high when the runs share the cores with other work.
 
-`taskset -c 0,1 bash .ci/run` on a clean clone of commit 03403d3 with an empty HOME ended green in 53 minutes 8 seconds, 3,101 s of them in `make test`, with 102.4 core-minutes of user and system time. Before the repair a clean clone of commit 8d42c84 took 41 minutes on 8 cores and 215 core-minutes of user time. The table gives each bench's core-minutes before and after.
+`taskset -c 0,1 bash .ci/run` on a clean clone of commit 03403d3 with an empty HOME ended green in 53 minutes 8 seconds, 3,101 s of them in `make test`, with 102.4 core-minutes of user and system time. Before the repair a clean clone of commit 8d42c84 took 41 minutes on 8 cores and 215 core-minutes of user time. The table gives each bench's core-minutes before and after. With the bias loop, `taskset -c 0,1 bash .ci/run` on a clean clone of commit 03f1b1e with an empty HOME ended green in 44 minutes 57 seconds, 2,601 s of them in `make test`, with 86.5 core-minutes of user and system time. The loop's three rows add 80 op runs, about a core-minute, and the p1db short form, which now searches from −12 dBm, took 40.7 core-minutes in the 8-core run of commit a75fb1b against 44.2.
 
 | Sign-off | Bench or fault | Core-minutes, run of commit aaba367 | Core-minutes, run of commit 03403d3 |
 |---|---|---|---|
