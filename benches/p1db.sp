@@ -56,7 +56,7 @@ let holdfirst = hold + 80
 let holdjump = 40
 let kfirst = 0.3
 let jumpmost = 4
-let most = 16
+let most = 12
 let per = 1/12e9
 let nmeas = 4
 let h = per/64

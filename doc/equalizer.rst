@@ -527,7 +527,7 @@ The bias loop holds the average core current under drive as well, so Q1 no longe
 With the reference bias the supply current at tt rose from 11.67 mA to 19.10 mA at −7 dBm in that bench, and with the loop it stays within 11.29 to 11.33 mA at every level of the table. The rest of this section describes the short form as it was built and held to the long sweep on the reference bias; its figures name their runs.
 
 
-The p1db bench finds the input level at which the gain at 12 GHz and code 8 falls 1 dB below its small-signal value. Its deck drives RFIN from a 50 Ω source in one transient. The simulator stops at the end of each level and the available power steps to the next just after a zero crossing, so that Q1's base bias, which follows the rectified drive through R_B and C_BYP with a time constant of about 40 periods, carries over as in a CW power sweep. The last 4 periods of each level give the output fundamental. After three small-signal levels (−30, −29 and −28 dBm) a search holds whole-dBm levels from −12 dBm (from −9 dBm until commit a75fb1b), at most sixteen levels in all. A level compressed by 1 dB or more steps down 2 dB, a level reached by a step down climbs 1 dB, and any other level steps up by the law of the last two levels (the logarithm of the compression taken as linear in the level), by at most 4 dB. The search stops when two levels 1 dB apart, each reached from below, bracket the 1 dB point, and the post step interpolates between them. A bracket wider than 1 dB fails the post step. A level holds 100 periods after a 1 dB step, 40 ln n periods more after a jump of n dB, and 180 periods after the small-signal levels.
+The p1db bench finds the input level at which the gain at 12 GHz and code 8 falls 1 dB below its small-signal value. Its deck drives RFIN from a 50 Ω source in one transient. The simulator stops at the end of each level and the available power steps to the next just after a zero crossing, so that Q1's base bias, which follows the rectified drive through R_B and C_BYP with a time constant of about 40 periods, carries over as in a CW power sweep. The last 4 periods of each level give the output fundamental. After three small-signal levels (−30, −29 and −28 dBm) a search holds whole-dBm levels from −12 dBm (from −9 dBm before commit a75fb1b), at most twelve levels in all with the small-signal ones. A level compressed by 1 dB or more steps down 2 dB, a level reached by a step down climbs 1 dB, and any other level steps up by the law of the last two levels (the logarithm of the compression taken as linear in the level), by at most 4 dB. The search stops when two levels 1 dB apart, each reached from below, bracket the 1 dB point, and the post step interpolates between them. A bracket wider than 1 dB fails the post step. A level holds 100 periods after a 1 dB step, 40 ln n periods more after a jump of n dB, and 180 periods after the small-signal levels.
 
 The long sweep, `benches/p1db_long.sp`, holds every level from −16 to −2 dBm for 100 periods, 1,628 periods in all, and is kept outside CI as the reference that the short form is held to and for a designer (`make p1db-long`, about 160 core-minutes). It gave the figures of the run of commit bf9485e, and on the same netlist the equalizer sign-off run of commit aaba367 gave the three figures in the last row of the table below.
 

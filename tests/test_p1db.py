@@ -132,7 +132,7 @@ def test_short_form_window_past_the_stop_fails(tmp_path):
 
 def test_short_form_search_that_cannot_bracket_fails(tmp_path):
     """A search held to three levels past the small-signal ones never brackets a point 8.5 dB above its start."""
-    deck = swap(cubic_deck(2.0, 6.5), "let most = 16\n", "let most = 6\n")
+    deck = swap(cubic_deck(2.0, 6.5), "let most = 12\n", "let most = 6\n")
     with pytest.raises(FigureError, match="no two levels 1 dB apart bracket the 1 dB point after 6 levels"):
         ngspice.run(deck, tmp_path)
     assert not (tmp_path / p1db.FILE).exists()
