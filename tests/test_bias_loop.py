@@ -140,3 +140,19 @@ def test_transient_events_of_first_order_steps(tmp_path):
         assert found[event]["settling_s"] == pytest.approx(settle * math.log(1 / bias_loop.BAND), abs=3e-9)
         assert found[event]["peak_pct"] == pytest.approx(0, abs=1e-6)
         assert found[event]["crossings"] == 0
+
+
+def test_surroundings_are_the_op_bench_without_its_supply():
+    circuit = bias_loop.surroundings()
+    assert "Xdut rfin rfout tap8 tap12 trim3 trim2 trim1 trim0 vcc 0 equalizer" in circuit
+    assert "Vtrim3 trim3 0 1.2" in circuit and "Ctap12 tap12 0 13.5f" in circuit
+    assert "vsupply" not in circuit.lower() and ".control" not in circuit.lower()
+
+
+@pytest.mark.parametrize("text, message", [("title\nRin rfin 0 50\n.control\nop\n.endc\n.end\n", "0 Vsupply lines"),
+                                           ("title\nVsupply vcc 0 2.5\nRin rfin 0 50\n.end\n", "no .control")])
+def test_surroundings_of_a_bench_without_one_supply_or_control_fail(tmp_path, text, message):
+    bench = tmp_path / "bench.sp"
+    bench.write_text(text)
+    with pytest.raises(FigureError, match=message):
+        bias_loop.surroundings(bench)

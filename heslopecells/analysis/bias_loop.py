@@ -52,21 +52,7 @@ BAND = 0.02
 TRANSIENT_CORNER = "tt"
 COLLECTOR = "@q.xdut.xq1a.qnpn13g2[ic] + @q.xdut.xq1b.qnpn13g2[ic]"
 
-SURROUNDINGS = """Rin rfin 0 50
-Rout rfout 0 50
-Xdut rfin rfout tap8 tap12 trim3 trim2 trim1 trim0 vcc 0 equalizer
-
-* trim code 8 at 1.2 V levels
-Vtrim3 trim3 0 1.2
-Vtrim2 trim2 0 0
-Vtrim1 trim1 0 0
-Vtrim0 trim0 0 0
-
-* detector load
-Ctap8 tap8 0 13.5f
-Rtap8 tap8 0 1meg
-Ctap12 tap12 0 13.5f
-Rtap12 tap12 0 1meg"""
+OP_BENCH = ROOT / "benches" / "op.sp"
 
 
 def broken(text, instance, pin, net):
@@ -96,10 +82,23 @@ def broken(text, instance, pin, net):
     return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
 
 
+def surroundings(bench=OP_BENCH):
+    """The op bench's circuit at code 8, its ports, trim levels and tap loads, less its supply, which each run of
+    the study writes for itself."""
+    lines = ngspice.body(bench).splitlines()
+    if not any(line.lower().startswith(".control") for line in lines):
+        raise FigureError(f"{bench} has no .control block")
+    circuit = lines[:next(index for index, line in enumerate(lines) if line.lower().startswith(".control"))]
+    supplies = [line for line in circuit if line.lower().startswith("vsupply ")]
+    if len(supplies) != 1:
+        raise FigureError(f"{bench} holds {len(supplies)} Vsupply lines, not one")
+    return "\n".join(line for line in circuit if line not in supplies)
+
+
 def deck(title, corner, netlist, supply, control):
     return "\n".join([f"* {title} at {corner['process']}, {corner['temp']:g} C, {corner['vdd']:g} V, res "
                       f"{corner['res']}, cap {corner['cap']}, hbt {corner['hbt']}", *trial.header(corner),
-                      f'.include "{INDUCTORS}"', f'.include "{netlist}"', "", supply, SURROUNDINGS, "",
+                      f'.include "{INDUCTORS}"', f'.include "{netlist}"', "", supply, surroundings(), "",
                       ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc"])
 
 
