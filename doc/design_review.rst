@@ -37,7 +37,7 @@ First review
      - high
      - The trim acts through an sg13_lv pmos varactor from node X to the bypassed base of Q2, biased by V_CB2, or by steering Q2's current. A span of at least 0.3 dB/GHz that rises monotonically with the code is shown on the schematic before sizing is frozen, and span and monotonicity are margins of the sizing objective.
      - The trim bench (the sp deck at codes 0 to 15, read by the trim post step) at 35 corners in the run of commit bae57ce: the slope rises at every step at every corner, the span is at least 0.349 dB/GHz (ss_bww_m40) and the smallest step 0.0033 dB/GHz (ss_bwb_m40, code 15). `signoff sim signoff/equalizer.toml trim --samples 40` at commit bae57ce gives spans of 0.387 to 0.536 dB/GHz and a smallest step of 0.0041 dB/GHz over 40 samples at tt. test_code_0_slope_against_a_run_with_the_code_forced compares the swept code 0 with a run that holds code 0 from the start.
-     - Twelve-unit varactor bank and trim DAC on the schematic. The span, the smallest step and the slope at code 15 are margins of the sizing study's objective (Sizing study, Objective), and on the sized netlist (run of commit bf9485e) the slope rises at every step at every corner, with a span of at least 0.330 dB/GHz (ss_bww_m40) and a smallest step of 0.0034 dB/GHz (ss_bwb_m40). Closed: no pending row.
+     - Twelve-unit varactor bank and trim DAC on the schematic. The span, the smallest step and the slope at code 15 are margins of the sizing study's objective (Sizing study, Objective), and on the sized netlist with the bias loop (equalizer sign-off run of commit 15c7dfd) the slope rises at every step at every corner, with a span of at least 0.310 dB/GHz (ss_bww_m40) and a smallest step of 0.0033 dB/GHz (ss_bbw_m40). Closed: no pending row.
    * - R4
      - One series resonator cannot match 8 to 12 GHz
      - Q1 (Nx = 8, 10 mA) shows 55 − j235 Ω at 8 GHz and 45 − j158 Ω at 12 GHz. L_B tuned at 12 GHz gives S11 = −2.4 dB at 8 GHz. Centred at 9.8 GHz it gives −4.9 dB and −4.7 dB at the band edges.

@@ -254,7 +254,7 @@ The trim code sets Q2's emitter voltage. An OTA drives Q2's base and holds the t
 
 The DAC is the signed-off nmos mirror 2:1:2:4:8 with units of w 4, l 2 µm, cascoded. The chain R_DR, R_DG, R_DC from VCC feeds its input with about 22 µA, so a unit carries about 11 µA, and gives the cascode gate (dvb) and the isolator's gate (dvg). Each output runs through a bit switch, gated by its TRIM bit, to node dq, and the isolator carries the sum to the tap. The isolator holds dq under 0.9 V, so no open switch sees more than 1.32 V between drain and gate. The OTA is an nmos pair with a pmos mirror load and a tail of twenty DAC units. The drain resistors R_DL and R_DD keep the pair's drain to source voltage under the sg13_lv rating, and C_B2 is the loop's dominant pole. After a code step from 7 to 8 at tt, Q2's V_CE rises by 7.5 mV during the bit change and is within 3 mV of its final value 40 ns later (test_code_step_from_7_to_8_settles).
 
-In the run of commit bf9485e, V_CE2 falls by 32.4 mV a code, from 1.537 V at code 0 to 1.051 V at code 15 at tt. By hand, 11 µA through R_S1 is 35 mV, and the OTA's tap drifts down by 37 mV from code 0 to code 15 as its output device nears the triode region, which takes 2.6 mV off each step. Code 0 is the highest V_CE2 and is set from the worst corner: 1.564 V at ss_bww_85, where Q2's base current loads the OTA (design review T3). At code 15 the OTA's output pmos has only V_CB2 across it, least at the ff corners at −40 °C, and the loop still holds V_CE2 within 18 mV of its tt value there.
+In the equalizer sign-off run of commit 15c7dfd, V_CE2 falls by 32.8 mV a code at tt, from 1.537 V at code 0 to 1.045 V at code 15. By hand, 11 µA through R_S1 is 35 mV, and the OTA's tap drifts down by 30 mV from code 0 to code 15 as its output device nears the triode region, which takes 2.0 mV off each step. Code 0 is the highest V_CE2 and is set from the worst corner: 1.570 V at ss_bww_85, where Q2's base current loads the OTA (design review T3). At code 15 the OTA's output pmos has only V_CB2 across it, least at the ff corners at −40 °C, and the loop still holds V_CE2 within 20 mV of its tt value there.
 
 .. list-table::
    :header-rows: 1
@@ -265,70 +265,70 @@ In the run of commit bf9485e, V_CE2 falls by 32.4 mV a code, from 1.537 V at cod
      - Slope at ss_bww_m40
    * - 0
      - 1.537 V
-     - 1.088 dB/GHz
-     - 0.873 dB/GHz
+     - 1.216 dB/GHz
+     - 0.993 dB/GHz
    * - 1
      - 1.504 V
-     - 1.100 dB/GHz
-     - 0.915 dB/GHz
+     - 1.228 dB/GHz
+     - 1.035 dB/GHz
    * - 2
      - 1.471 V
-     - 1.115 dB/GHz
-     - 0.976 dB/GHz
+     - 1.242 dB/GHz
+     - 1.095 dB/GHz
    * - 3
-     - 1.439 V
-     - 1.134 dB/GHz
-     - 1.050 dB/GHz
-   * - 4
-     - 1.406 V
-     - 1.159 dB/GHz
-     - 1.113 dB/GHz
-   * - 5
-     - 1.373 V
-     - 1.192 dB/GHz
-     - 1.149 dB/GHz
-   * - 6
-     - 1.340 V
-     - 1.236 dB/GHz
+     - 1.438 V
+     - 1.261 dB/GHz
      - 1.165 dB/GHz
+   * - 4
+     - 1.405 V
+     - 1.285 dB/GHz
+     - 1.222 dB/GHz
+   * - 5
+     - 1.372 V
+     - 1.316 dB/GHz
+     - 1.253 dB/GHz
+   * - 6
+     - 1.339 V
+     - 1.358 dB/GHz
+     - 1.267 dB/GHz
    * - 7
-     - 1.307 V
-     - 1.292 dB/GHz
-     - 1.173 dB/GHz
+     - 1.306 V
+     - 1.411 dB/GHz
+     - 1.274 dB/GHz
    * - 8
-     - 1.275 V
-     - 1.353 dB/GHz
-     - 1.177 dB/GHz
+     - 1.274 V
+     - 1.469 dB/GHz
+     - 1.278 dB/GHz
    * - 9
-     - 1.242 V
-     - 1.412 dB/GHz
-     - 1.181 dB/GHz
+     - 1.241 V
+     - 1.523 dB/GHz
+     - 1.282 dB/GHz
    * - 10
-     - 1.209 V
-     - 1.453 dB/GHz
-     - 1.185 dB/GHz
+     - 1.208 V
+     - 1.562 dB/GHz
+     - 1.285 dB/GHz
    * - 11
-     - 1.177 V
-     - 1.478 dB/GHz
-     - 1.189 dB/GHz
+     - 1.175 V
+     - 1.584 dB/GHz
+     - 1.289 dB/GHz
    * - 12
-     - 1.144 V
-     - 1.492 dB/GHz
-     - 1.192 dB/GHz
+     - 1.142 V
+     - 1.597 dB/GHz
+     - 1.292 dB/GHz
    * - 13
-     - 1.112 V
-     - 1.500 dB/GHz
-     - 1.196 dB/GHz
+     - 1.110 V
+     - 1.605 dB/GHz
+     - 1.296 dB/GHz
    * - 14
-     - 1.081 V
-     - 1.506 dB/GHz
-     - 1.200 dB/GHz
+     - 1.077 V
+     - 1.611 dB/GHz
+     - 1.300 dB/GHz
    * - 15
-     - 1.051 V
-     - 1.511 dB/GHz
-     - 1.203 dB/GHz
+     - 1.045 V
+     - 1.615 dB/GHz
+     - 1.303 dB/GHz
 
-In the run of commit bf9485e the slope rises at every step at every corner. The span runs from 0.330 dB/GHz (ss_bww_m40) to 0.495 dB/GHz, the smallest step is 0.0034 dB/GHz (ss_bwb_m40, code 14 to 15) and the largest 0.085 dB/GHz. The slope at code 15, which the calibration needs above its target and guard band, is at least 1.142 dB/GHz (ff_bww_85). Over 40 samples at tt (`signoff sim signoff/equalizer.toml trim --corner tt --samples 40` at the same commit) the span runs from 0.368 to 0.505 dB/GHz and the smallest step is 0.0042 dB/GHz (code 14 to 15). The table gives the trim bench at tt and at ss_bww_m40, the corner of least span, where the MOSlv ss threshold puts the varactor's transition near the top of the window. Its V_CE2 column was printed by the sp deck of that run at each code. The sp deck no longer runs that operating point, and the soa bench prints the largest V_CE of each code. The span is least at the ss corners at −40 °C, because the varactor's transition moves to a larger V_CB2 there and reaches the top of the window, and the smallest step is the last, where the transition is spent.
+In the same run the slope rises at every step at every corner. The span runs from 0.310 dB/GHz (ss_bww_m40) to 0.463 dB/GHz (ff_wbb_m40), the smallest step is 0.0033 dB/GHz (ss_bbw_m40, code 10 to 11) and the largest 0.078 dB/GHz (ff_wbb_m40, code 6 to 7). The slope at code 15, which the calibration needs above its target and guard band, is at least 1.242 dB/GHz (ff_bww_85). Over 40 samples at tt (`signoff sim signoff/equalizer.toml trim --corner tt --samples 40` at the same commit) the slope rises at every step, the span runs from 0.346 to 0.478 dB/GHz, the slope at code 15 from 1.565 to 1.735 dB/GHz, and the smallest step is 0.0043 dB/GHz (code 14 to 15). The table gives the trim bench at tt and at ss_bww_m40, the corner of least span, where the MOSlv ss threshold puts the varactor's transition near the top of the window. Its V_CE2 column is Q2's collector less its emitter at the operating point of each code in the soa bench's log of that run at tt. The four least spans are at ss corners at −40 °C, because the varactor's transition moves to a larger V_CB2 there and reaches the top of the window. Past the transition, from code 8 on, each step at those corners is 0.0033 to 0.0044 dB/GHz, so the smallest step may fall on any of them; at tt it is the last, 0.0047 dB/GHz.
 
 Sizing
 ------
@@ -458,11 +458,11 @@ Every row of the specification is judged by `signoff run signoff/equalizer.toml`
      -
      -
      - 0.330 dB/GHz (ss_bww_m40)
-   * - p1db (stretch), short form, run of commit a75fb1b
+   * - p1db (stretch), CW, at tt and ss_wbw_m40 only (P1dB)
      - at least −6 dBm
-     - −11.79 dBm
-     - ff_wbw_m40
-     - missed by 5.79 dB
+     - −13.1 dBm (tt −12.5 dBm)
+     - ss_wbw_m40
+     - missed by 7.1 dB
      -
      -
      - −9.65 dBm (ss_wbw_m40)
@@ -491,6 +491,8 @@ Every row of the specification is judged by `signoff run signoff/equalizer.toml`
      - missed by 3.28 %
      -
 
+The p1db row gives the p1db_cw bench, which holds each level until the bias loop has settled, in the run of `make p1db-cw` at commit 15c7dfd, whose cell is that of commit 369722f. It runs at tt and ss_wbw_m40 only. The sign-off's short form reads each level part way to its CW state and so reads high: in the equalizer sign-off run of commit 15c7dfd its worst figure is −11.79 dBm (ff_wbw_m40), 0.7 dB above the CW figure at tt (P1dB).
+
 Against the reference bias, the loop costs 0.21 dB of S21 at 12 GHz at its worst corner and 0.20 dB at tt (11.95 against 12.16 dB in the sp bench at commit e54189b), raises the slope at its worst corner by 0.11 dB/GHz, moves NF at 12 GHz by 0.02 dB and S22 by 0.34 dB at their worst corners, and gives 0.96 mA of supply margin at the worst corner. The return of L_M through C_CORE, which lowers the low band more than the high band, accounts for most of the change in S21, slope and S22 (Bias). The slope at code 8 runs from 0.98 to 1.95 dB/GHz over the corners and S21 at 12 GHz from 9.18 to 14.51 dB. μ is least at 0.1 GHz at every corner, from 1.048 to 1.059, where the 1.98 kΩ shunt sets it (design review R1). NF at 12 GHz runs from 1.03 dB (−40 °C) to 2.78 dB (85 °C), referred to 290 K. The largest V_CE is Q2's at code 0 at every corner. The largest sg13_lv voltage is the 1.2 V gate of a bit switch at every corner; the OTA pair's drain to source voltage at code 15, 1.221 V at ss_bww_m40 with the reference bias, fell with Q1's V_CE.
 
 The op bench also prints I_C1 against its 10.7 mA design value. It runs from −11.37 % (ff_www_85) to +11.22 % (ss_bwb_m40) over the corners, from −3.67 % to +0.56 % over 40 samples at tt (σ 0.97 %) and from +8.51 % to +13.28 % over 40 samples at ss_bww_m40, so design review R2 (±10 %) is not met at every corner and its own row at ss_bww_m40 is missed, by the rppd sheet corner that no rppd-referenced bias removes (Bias). With the reference bias it ran from −15.9 % to +16.0 % over the corners and from −16.5 % to +15.2 % (σ 8.3 %) over the samples at tt, and over 40 samples at each of the 35 corners (`signoff sim signoff/equalizer.toml op` at commit e54189b) the supply current reached 16.26 mA at ff_bwb_m40, 4 of 1,400 values over the row.
@@ -498,7 +500,7 @@ The op bench also prints I_C1 against its 10.7 mA design value. It runs from −
 P1dB
 ----
 
-The bias loop holds the average core current under drive as well, so Q1 no longer raises its current with the rectified drive as it did on the reference bias, and compresses earlier (design review N4). The loop's time constant is 400 to 2,700 periods of 12 GHz, where the short form below was built for a bias that settles in about 40, so the short form now reads each level part way to its CW state. The p1db_cw bench (`benches/p1db_cw.sp`, `make p1db-cw`) holds one level for 4,000 periods from rest and reads the last four; 400 periods earlier the output differs by at most 0.003 dB at the levels of the table, so the levels there have settled. The 1 dB point is interpolated between the two levels that bracket it.
+The bias loop holds the average core current under drive as well, so Q1 no longer raises its current with the rectified drive as it did on the reference bias, and compresses earlier (design review N4). The loop's time constant is 400 to 2,700 periods of 12 GHz, where the short form below was built for a bias that settles in about 40, so the short form now reads each level part way to its CW state. The p1db_cw bench (`benches/p1db_cw.sp`, `make p1db-cw`) holds one level for 4,000 periods from rest and reads the last four, and the bias-loop rows of the table below are its run at commit 15c7dfd; 400 periods earlier the output differs by at most 0.003 dB at the levels of the table, so the levels there have settled. The 1 dB point is interpolated between the two levels that bracket it.
 
 .. list-table::
    :header-rows: 1
