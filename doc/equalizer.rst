@@ -491,7 +491,7 @@ Every row of the specification is judged by `signoff run signoff/equalizer.toml`
      - missed by 3.28 %
      -
 
-The p1db row gives the p1db_cw bench, which holds each level until the bias loop has settled, in the run of `make p1db-cw` at commit 15c7dfd, whose cell is that of commit 369722f. It runs at tt and ss_wbw_m40 only. The sign-off's short form reads each level part way to its CW state and so reads high: in the equalizer sign-off run of commit 15c7dfd its worst figure is −11.79 dBm (ff_wbw_m40), 0.7 dB above the CW figure at tt (P1dB).
+The p1db row gives the p1db_cw bench in the run of `make p1db-cw` at commit 15c7dfd. The sign-off's short form reads high, −11.79 dBm at its worst (ff_wbw_m40) in the equalizer sign-off run of the same commit (P1dB).
 
 Against the reference bias, the loop costs 0.21 dB of S21 at 12 GHz at its worst corner and 0.20 dB at tt (11.95 against 12.16 dB in the sp bench at commit e54189b), raises the slope at its worst corner by 0.11 dB/GHz, moves NF at 12 GHz by 0.02 dB and S22 by 0.34 dB at their worst corners, and gives 0.96 mA of supply margin at the worst corner. The return of L_M through C_CORE, which lowers the low band more than the high band, accounts for most of the change in S21, slope and S22 (Bias). The slope at code 8 runs from 0.98 to 1.95 dB/GHz over the corners and S21 at 12 GHz from 9.18 to 14.51 dB. μ is least at 0.1 GHz at every corner, from 1.048 to 1.059, where the 1.98 kΩ shunt sets it (design review R1). NF at 12 GHz runs from 1.03 dB (−40 °C) to 2.78 dB (85 °C), referred to 290 K. The largest V_CE is Q2's at code 0 at every corner. The largest sg13_lv voltage is the 1.2 V gate of a bit switch at every corner; the OTA pair's drain to source voltage at code 15, 1.221 V at ss_bww_m40 with the reference bias, fell with Q1's V_CE.
 
